@@ -1,19 +1,28 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all setup build test unit signoff sim trim clean
+.PHONY: all setup build gds test unit signoff sim trim clean
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
-build:
+build: gds
 	$(PYTHON) -m py_compile measure/*.py benches/*.py
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+gds: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	test -s $@
 
 unit:
 	$(PYTHON) -m pytest -q tests

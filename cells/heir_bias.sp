@@ -4,7 +4,7 @@
 xm1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * wide device, four units for a b b a b b row. Its drain is vbp, so at 1.62 v it
-* keeps only about 90 mv above vdsat at ff_hot.
+* keeps only about 90 mv above vdsat at ff_rclow_hot.
 xm2a vbp vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xm2b vbp vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xm2c vbp vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58

@@ -43,11 +43,5 @@ xout1 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.
 xout2 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xout3 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* estimated wire loads
-cwsense sense vss 10f
-cwfold fold vss 5f
-cwfoldref foldref vss 5f
-cwcmfb vcmfb vss 10f
-cwtail tail vss 5f
 
 .ends heir_cmfb

@@ -1,8 +1,11 @@
 .subckt heir_gm inp inn outp outn vbp vbn vcmfb vdd vss
 
-* input pair, a copy of the narrow bias device so that gm tracks 1/r
-xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* input pair, each side a copy of one narrow bias unit so that gm tracks 1/r,
+* split in halves for an a b b a row
+xinp1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xinn1 outp inn tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xinn2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xinp2 outn inp tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * tail, two vbn units for 2 iref, long because the two common-mode loops couple
 * through its output conductance
@@ -23,9 +26,5 @@ xfixn3 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.4 l=4 ad=3.31 as=3.31 pd=23
 xctlp outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xctln outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* estimated wire loads
-cwoutp outp vss 10f
-cwoutn outn vss 10f
-cwtail tail vss 5f
 
 .ends heir_gm

@@ -26,19 +26,19 @@ First review of the plan
      - Input pair and narrow bias device at L = 4 um; gate capacitance counted in the
        node capacitance.
      - noise bench at every corner prints the flicker share beside the total: 11 to 14%
-       of the noise power, total 144 to 187 uV (worst ff_hot). Met.
+       of the noise power, total 144 to 187 uV (worst ff_rclow_hot). Met.
    * - 2
      - gm R of the narrow device is 0.75 to 0.84, not 1, because of the wide device's
-       body effect, so R chosen for gm R = 1 puts ss_hot under 7 MHz.
+       body effect, so R chosen for gm R = 1 puts ss_rchigh_hot under 7 MHz.
      - high
      - R set from the simulated gm R.
-     - ac bench prints gm_r at every corner: 0.82 to 0.84, and 0.78 at ff_hot. Met.
+     - ac bench prints gm_r at every corner: 0.82 to 0.84, and 0.78 at ff_rclow_hot. Met.
    * - 3
      - No margin in the corner-frequency window once node conductance, threshold
        temperature term and supply sensitivity are counted.
      - high
      - Spread rebuilt from the simulated corners, fc at tt placed at 9.62 MHz.
-     - ac bench at every corner: 7.20 MHz at ss_hot and 12.68 MHz at ff_cold, inside 7 to
+     - ac bench at every corner: 7.20 MHz at ss_rchigh_hot and 12.68 MHz at ff_rclow_cold, inside 7 to
        13 MHz with about 3% at each end. fc over supply at tt (``signoff sim ... ac
        --corner tt --at vdd=1.62,1.98``): 9.52 to 9.69 MHz, 1.7%, against a 0.5% budget for
        the bias current alone. The supply term is larger than planned and stays open.
@@ -55,24 +55,24 @@ First review of the plan
        (tests/faults/resistor_on_narrow_device.patch) latches the core near 200 uA at tt
        and fails the iref row in ``signoff run``.
    * - 5
-     - Headroom budgeted at ss_cold instead of 1.62 V and 105 C, where the overdrive is
+     - Headroom budgeted at ss_rchigh_cold instead of 1.62 V and 105 C, where the overdrive is
        largest and the PMOS loads run out of Vds.
      - high
-     - ff_hot added to the corners; vcm built from a replica of the tail and input device.
-     - ac and tone benches at ff_hot: Q 0.70 and gain -0.21 dB at DC; PMOS loads 0.12 V
+     - ff_rclow_hot added to the corners; vcm built from a replica of the tail and input device.
+     - ac and tone benches at ff_rclow_hot: Q 0.70 and gain -0.21 dB at DC; PMOS loads 0.12 V
        above Vdsat, wide bias device 0.09 V. Met, with the changes listed in
        doc/failures.rst.
    * - 6
      - Worst noise corner misnamed; kT/C is largest hot with low MIM.
      - medium
-     - ff_hot covers it.
-     - noise bench: ff_hot is the worst corner at 187 uV. Met.
+     - ff_rclow_hot covers it.
+     - noise bench: ff_rclow_hot is the worst corner at 187 uV. Met.
    * - 7
      - Trim steps of 9% of the MIM alone cannot span the untrimmed spread.
      - medium
      - LSB sized against the whole node at mid-scale.
-     - trim bench (``make trim`` and ``signoff sim ... trim``) at ss_hot: code 111 gives
-       10.34 MHz; at ff_cold code 000 gives 9.08 MHz. Steps near mid-scale are 10.7 to
+     - trim bench (``make trim`` and ``signoff sim ... trim``) at ss_rchigh_hot: code 111 gives
+       10.34 MHz; at ff_rclow_cold code 000 gives 9.08 MHz. Steps near mid-scale are 10.7 to
        10.9%, the largest 14% at the top code. No project row holds the reach yet.
    * - 8
      - The bias core's loop gain is about 0.67, not 0.33, with only 4 dB of margin to one.
@@ -92,7 +92,7 @@ First review of the plan
      - heir_cmfb sized for node 1.
      - cmfb bench, one figure a loop: node 1 crosses at 1.3 to 2.3 MHz with 75 to 95
        degrees, node 2 at 0.3 to 0.5 MHz with 78 to 95 degrees. Met. The DC loop gain
-       (dc_gain_node1 and dc_gain_node2) is 7 to 87 at four corners but only 2.9 (node 1) and 3.8 (node 2) at ff_hot, where the
+       (dc_gain_node1 and dc_gain_node2) is 7 to 87 at four corners but only 2.9 (node 1) and 3.8 (node 2) at ff_rclow_hot, where the
        PMOS loads sit 0.12 V above Vdsat and the nodes settle 110 mV under vcm.
 
 Second set of cases

@@ -32,7 +32,7 @@ Moving the controlled loads and the CMFB output diode from W=16 L=2 to the vbp u
 L=4) cut the transconductance of the output diode, so the pole at vcmfb fell and node 1's
 loop kept 55.5 degrees at tt. The output diode is now two units with a mirror of twice the
 current, which doubles that pole for the same loop gain. Node 1 returned to 64 degrees at
-tt, 70 at ss_cold and 68 at ff_hot.
+tt, 70 at ss_rchigh_cold and 68 at ff_rclow_hot.
 
 Trim bench altered a source with a parameter
 --------------------------------------------
@@ -42,24 +42,24 @@ expanded in a control section, so every code ran as 000 and every fc was the sam
 is now pulled to vdd or vss by a pair of resistors, one of which is altered between 1 kOhm
 and 1 GOhm.
 
-PMOS loads in triode at ff_hot with W=9 input devices
+PMOS loads in triode at ff_rclow_hot with W=9 input devices
 -----------------------------------------------------
 
-With input devices of W=9 L=4 the core settled at 28 uA for 170 uS, and at ff_hot (1.62 V,
+With input devices of W=9 L=4 the core settled at 28 uA for 170 uS, and at ff_rclow_hot (1.62 V,
 105 C) the current rose to 38 uA with an overdrive near 0.4 V. vcm reached 1.34 V, the
 PMOS loads fell 35 mV into triode, Q dropped to 0.54 and the gain at DC to -2.2 dB. The
 input devices and the narrow bias device are now W=15 L=4, which gives the same gm at a
 lower current and overdrive (0.19 V at tt), so vcm falls to 1.1 V at tt and 1.28 V at
-ff_hot. HD3 at ss_cold stays below -43 dBc. The core was also scaled by 1.15 for noise
+ff_rclow_hot. HD3 at ss_rchigh_cold stays below -43 dBc. The core was also scaled by 1.15 for noise
 (see below).
 
-Wide bias device in triode at ff_hot
+Wide bias device in triode at ff_rclow_hot
 ------------------------------------
 
 The wide device's drain is vbp, one PMOS Vsg below the supply. With the PMOS unit at W=8
-L=4 for iref/4 the device sat 88 mV in triode at ff_hot, gm R fell to 0.67 and the loop
+L=4 for iref/4 the device sat 88 mV in triode at ff_rclow_hot, gm R fell to 0.67 and the loop
 gain to 0.40. The vbp unit is now W=12 L=4 for the same current, so the PMOS Vsg is
-smaller, and the margin is 90 mV at ff_hot and 170 mV at ss_cold.
+smaller, and the margin is 90 mV at ff_rclow_hot and 170 mV at ss_rchigh_cold.
 
 Common-mode offset of 110 mV from the CMFB balance point
 --------------------------------------------------------
@@ -75,7 +75,7 @@ Node 2 loop gain negative at DC
 -------------------------------
 
 After the offset was removed, the double-injection probe on node 2's loop gave T(0) near
--40 at tt and ss_cold. With node 2's CMFB opened, its common mode couples back to itself
+-40 at tt and ss_rchigh_cold. With node 2's CMFB opened, its common mode couples back to itself
 through G2's tail, node 1 and G3's tail, and with tails close to triode that path has a
 gain above one, so the loop opened at the probe is itself unstable and no phase margin can
 be read. The closed loop was stable (a positive common-mode impedance of 91 kOhm at
@@ -83,10 +83,10 @@ node 2), but the figure could not be trusted. vcm was raised back so the tails s
 to 0.2 V above Vdsat, which lowers their output conductance, and T(0) of node 2 is now
 positive at every corner.
 
-Noise of 203 uV at ff_hot after the PMOS density change
+Noise of 203 uV at ff_rclow_hot after the PMOS density change
 -------------------------------------------------------
 
-Halving the PMOS density raised the loads' share of the noise, and ff_hot reached 203 uV
+Halving the PMOS density raised the loads' share of the noise, and ff_rclow_hot reached 203 uV
 against 200 uV. The input devices, the narrow bias device and the node capacitance were
 scaled by 1.15 (W=13 to W=15, the core resistor shortened from 8.7 to 7.5 um, the MIM
-unit from 5.66 to 6.12 um), which brought ff_hot to 187 uV for 0.71 mW at tt.
+unit from 5.66 to 6.12 um), which brought ff_rclow_hot to 187 uV for 0.71 mW at tt.

@@ -29,18 +29,18 @@ transistors in every bench.
 
 | Row | Limit | Bench | tt | Worst corner |
 |---|---|---|---|---|
-| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.62 MHz | 7.20 MHz at ss_hot, 12.68 MHz at ff_cold |
+| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.62 MHz | 7.20 MHz at ss_rchigh_hot, 12.68 MHz at ff_rclow_cold |
 | Corner frequency over mismatch | 7 to 13 MHz | ac | 9.28 to 9.79 MHz | |
 | Drift, 0 to 105 C | at most 10% (stretch 5%) | drift | 8.46% | |
-| Output noise, 1 kHz to 20 MHz | at most 200 uV (stretch 150) | noise | 160 uV | 187 uV at ff_hot |
-| HD3, 1 MHz, 200 mVpp | at most -40 dBc | tone | -49.5 dBc | -43.1 dBc at ss_cold |
-| Gain at 1 MHz from power-up | within 0.5 dB (tt), 1 dB | tone | -0.08 dB | -0.23 dB at ff_hot |
+| Output noise, 1 kHz to 20 MHz | at most 200 uV (stretch 150) | noise | 160 uV | 187 uV at ff_rclow_hot |
+| HD3, 1 MHz, 200 mVpp | at most -40 dBc | tone | -49.5 dBc | -43.1 dBc at ss_rchigh_cold |
+| Gain at 1 MHz from power-up | within 0.5 dB (tt), 1 dB | tone | -0.08 dB | -0.23 dB at ff_rclow_hot |
 | Supply power | at most 1.2 mW | tone | 0.71 mW | |
-| CMFB phase margin | at least 55 degrees | cmfb | 76 degrees | 75 degrees at ff_cold |
-| Bias core loop gain | below 1 | biasloop | 0.63 | 0.66 at ff_hot |
+| CMFB phase margin | at least 55 degrees | cmfb | 76 degrees | 75 degrees at ff_rclow_cold |
+| Bias core loop gain | below 1 | biasloop | 0.63 | 0.66 at ff_rclow_hot |
 | Bias settling after 1.62 V | at most 2 us | startup | 0 us | 0 us at every corner and sample |
 | Q, trim 100 (project row) | 0.69 to 0.73 | ac | 0.707 | |
-| Reference current (project row) | 14 to 41 uA | startup | 22.9 uA | 17.3 at ss_cold, 36.0 at ff_hot |
+| Reference current (project row) | 14 to 41 uA | startup | 22.9 uA | 17.3 at ss_rchigh_cold, 36.0 at ff_rclow_hot |
 | Model corner frequency | within 3% | model | not built | |
 
 The drift and the noise miss their stretch rows. Two planted faults in tests/faults/ (the
