@@ -24,10 +24,11 @@ op
 let supply_ua = -1e6 * i(vsupply)
 echo "supply_ua = $&supply_ua" > bias.txt
 
-* gm of the narrow bias device times the core resistor, from the operating point
-let gm1 = @m.xdut.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8[gm]
-let iwide = @m.xdut.xcore.xbias.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2b.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2c.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2d.msky130_fd_pr__nfet_01v8[id]
-let gm_r = gm1 * v(xdut.xcore.xbias.src) / iwide
+* gm of one narrow bias unit, and gm r of the narrow device (both units) with the core resistor
+let gm1 = @m.xdut.xcore.xbias.xm1_0.msky130_fd_pr__nfet_01v8[gm]
+let gm1b = @m.xdut.xcore.xbias.xm1_1.msky130_fd_pr__nfet_01v8[gm]
+let iwide = @m.xdut.xcore.xbias.xm2_0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_8.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_9.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_10.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_11.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_12.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_13.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_14.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_15.msky130_fd_pr__nfet_01v8[id]
+let gm_r = (gm1 + gm1b + @m.xdut.xcore.xbias.xm1_2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xbias.xm1_3.msky130_fd_pr__nfet_01v8[gm]) * v(xdut.xcore.xbias.src) / iwide
 let gm_us = 1e6 * gm1
 echo "gm_us = $&gm_us"
 echo "gm_r = $&gm_r"
