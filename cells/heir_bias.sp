@@ -114,7 +114,7 @@ xc3_2 vbn vss pc3 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 
 xc3_3 vbn vss pc3 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * vbn diode, one gm cell tail unit per unit current
-xn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * start-up: a weak pull-up holds sense high while vgn is low, and the injector
 * then pulls vbp down. Once the core runs, xsu_sense holds sense near vss and the

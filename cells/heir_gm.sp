@@ -9,8 +9,8 @@ xinp2 outn inp tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=1
 
 * tail, two vbn units for 2 iref, long because the two common-mode loops couple
 * through its output conductance
-xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * fixed loads, three vbp units a side at 0.95 width. The tails run about 4% under
 * 2 iref at their low vds, and the trim keeps the cmfb near its balance point.

@@ -1,20 +1,28 @@
 .subckt heir_vcm vcm vbn vdd vss
 
-* half-iref reference, turned round by a pmos mirror
-xsink mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* one unit current, turned round by a pmos mirror
+xsink mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xdiode1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdiode2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdiode3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdiode4 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsource1 vcm mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsource2 vcm mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsource3 vcm mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsource4 vcm mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* replica of one input device at its current density
-xinput vcm vcm tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* replica of one input device at its current
+xinput vcm vcm tail vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* tail replica in triode, gate on vcm, sets the tail's drain voltage
-xtail tail vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail replica at the tail's density, saturated, carrying half the current. The
+* other half runs in a res_high_po, so the tail node sits at i r, which follows
+* the overdrive as the core resistor does and keeps the real tails above vdsat.
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xlevel tail vss vss sky130_fd_pr__res_high_po w=0.69 l=40
 
 * estimated wire loads
 cwvcm vcm vss 10f
 cwmirror mirror vss 5f
+cwtail tail vss 5f
 
 .ends heir_vcm
