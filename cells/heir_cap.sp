@@ -1,21 +1,25 @@
-.subckt heir_cap top t2 t1 t0 vdd vss
+.subckt heir_cap top t2 t1 t0 vdd vss fixed_w=6.12 trim_w=6.12
 
-* fixed part; bottom plates on vss keep their substrate capacitance off the node
-xfix1 top vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xfix2 top vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xfix3 top vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xfix4 top vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xfix5 top vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
+* fixed part; bottom plates on vss keep their substrate capacitance off the node.
+* node 1's cells take a smaller fixed part so that both nodes switch the same
+* fraction of their own total capacitance.
+xfix1 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
+xfix2 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
+xfix3 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
+xfix4 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
+xfix5 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 
-* trim units of 79 ff, binary weighted, about 10% of a node at mid-scale a step; a unit
+* trim units of 79 ff at the default width, binary weighted, about 10% of a node at
+* mid-scale a step. node 1 takes slightly larger units because its losses lower q
+* more than the capacitance ratio alone gives. A unit
 * is in while its bit is low, so a higher code raises the corner
-xtrim0_1 top bottom0 sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xtrim1_1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xtrim1_2 top bottom1 sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xtrim2_1 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xtrim2_2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xtrim2_3 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xtrim2_4 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
+xtrim0_1 top bottom0 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
+xtrim1_1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
+xtrim1_2 top bottom1 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
+xtrim2_1 top bottom2 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
+xtrim2_2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
+xtrim2_3 top bottom2 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
+xtrim2_4 top bottom2 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
 
 * switches scaled with the bit, zero of each unit near 2 ghz
 xswitch0 bottom0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

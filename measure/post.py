@@ -71,8 +71,12 @@ def post_drift(folder):
 
 def post_trim(folder):
     supply = _supply(folder)
-    fc = {code: hm.corner_frequency(*_transfer(folder / f"trim_c{code}.txt")) for code in TRIM_CODES}
+    responses = {code: _transfer(folder / f"trim_c{code}.txt") for code in TRIM_CODES}
+    fc = {code: hm.corner_frequency(*responses[code]) for code in TRIM_CODES}
+    q = {code: hm.quality_factor(*responses[code]) for code in TRIM_CODES}
     return (supply + [(f"fc_mhz_c{code}", fc[code] / 1e6) for code in TRIM_CODES]
+            + [(f"q_c{code}", q[code]) for code in TRIM_CODES]
+            + [("q", q[code]) for code in TRIM_CODES]
             + [("step_max_pct", hm.trim_steps(fc)),
                ("reach_up", hm.trim_reach(fc, 7)),
                ("reach_down", hm.trim_reach(fc, 0))])
