@@ -9,10 +9,10 @@ xfix3 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 xfix4 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 xfix5 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 
-* trim units of 79 ff at the default width, binary weighted, about 10% of a node at
-* mid-scale a step. node 1 takes slightly larger units because its losses lower q
-* more than the capacitance ratio alone gives. A unit
-* is in while its bit is low, so a higher code raises the corner
+* trim units of 79 ff at the default width, binary weighted, about 10% of a node
+* at mid-scale a step; a unit is in while its bit is low, so a higher code raises
+* the corner. node 1's units are 3.6% larger, because its losses pull q below the
+* square root of the capacitance ratio and the ratio must hold at every code.
 xtrim0_1 top bottom0 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
 xtrim1_1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
 xtrim1_2 top bottom1 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
