@@ -309,6 +309,16 @@ def drift_percent(fc_by_temp, reference_temp=27):
     return float((values.max() - values.min()) / reference * 100)
 
 
+def relative_error(value, reference):
+    """(value - reference) / reference, for a finite value and a finite non-zero reference."""
+    for name, number in (("value", value), ("reference", reference)):
+        if not isinstance(number, (int, float)) or not math.isfinite(number):
+            raise MeasureError(f"{name} {number} is not a finite number")
+    if reference == 0:
+        raise MeasureError("reference is zero")
+    return (value - reference) / reference
+
+
 def trim_steps(fc_by_code):
     """Largest change between adjacent trim codes, in percent of the smaller of the two."""
     codes = sorted(fc_by_code)

@@ -16,7 +16,9 @@ from waves import read_assignments, read_wrdata
 
 DRIFT_TEMPS = (0, 27, 60, 105)
 TRIM_CODES = range(8)
+SUPPLY_ENDS = (("v162", 1.62), ("v198", 1.98))
 STARTUP_SUPPLY = 1.62
+STARTUP_BAND = 0.05
 # the filter draws 300 to 700 uA; with the bias core off it draws a few uA
 MIN_SUPPLY_UA = 100.0
 
@@ -82,6 +84,15 @@ def post_trim(folder):
                ("reach_down", hm.trim_reach(fc, 0))])
 
 
+def post_supply(folder):
+    supply = _supply(folder)
+    fc = {vdd: hm.corner_frequency(*_transfer(folder / f"supply_{tag}.txt")) for tag, vdd in SUPPLY_ENDS}
+    low = SUPPLY_ENDS[0][1]
+    own = hm.corner_frequency(*_transfer(folder / "supply_corner.txt"))
+    return (supply + [("fc_mhz", own / 1e6)] + [(f"fc_mhz_{tag}", fc[vdd] / 1e6) for tag, vdd in SUPPLY_ENDS]
+            + [("supply_term_pct", hm.drift_percent(fc, low))])
+
+
 def post_noise(folder):
     supply = _supply(folder)
     totals = read_assignments(folder / "noise_totals.txt")
@@ -120,7 +131,8 @@ def post_loop(folder):
         freq, loop_gain = _loop_gain(v_path, folder / f"loop_{name}_i.txt")
         figures += [("pm_deg", hm.phase_margin(freq, loop_gain)),
                     (f"ugf_mhz_{name}", hm.unity_frequency(freq, loop_gain) / 1e6),
-                    (f"dc_gain_{name}", abs(loop_gain[0]))]
+                    (f"dc_gain_{name}", abs(loop_gain[0])),
+                    ("dc_gain", abs(loop_gain[0]))]
     return figures
 
 
@@ -136,14 +148,29 @@ def post_startup(folder):
     time, vdd, iref = (_vector(data, path, name) for name in ("time", "vdd", "iref"))
     # the ss corners end the ramp at exactly 1.62 V, so allow for the rounding of the record
     t_ref = hm.first_crossing(time, vdd, STARTUP_SUPPLY - 1e-6)
-    return [("settle_us", hm.settle_time(time, iref, t_ref, 0.05) * 1e6),
-            ("iref_ua", iref[-1] * 1e6)]
+    settle = hm.settle_time(time, iref, t_ref, 0.05)
+
+    # a core that stays at leakage is settled too, so the end of the record is held
+    # against the same sample's operating point with the core forced on
+    op_path = folder / "startup_op.txt"
+    op = read_assignments(op_path)
+    if "iref_on_ua" not in op:
+        raise hm.MeasureError(f"{op_path}: no iref_on_ua")
+    error = hm.relative_error(iref[-1] * 1e6, op["iref_on_ua"])
+    if abs(error) > STARTUP_BAND:
+        raise hm.MeasureError(f"final current {iref[-1] * 1e6:.4g} uA is {100 * error:+.1f}% from "
+                              f"the forced-on operating point {op['iref_on_ua']:.4g} uA")
+    return [("settle_us", settle * 1e6),
+            ("iref_ua", iref[-1] * 1e6),
+            ("iref_on_ua", op["iref_on_ua"]),
+            ("iref_from_on_pct", 100 * error)]
 
 
 KINDS = {
     "ac": post_ac,
     "drift": post_drift,
     "trim": post_trim,
+    "supply": post_supply,
     "noise": post_noise,
     "tone": post_tone,
     "loop": post_loop,

@@ -22,10 +22,10 @@ def instance_gates(text):
 def test_schematic_breaks_wide_gates_only():
     text, net_a, wide = biasloop.break_loop(SCHEMATIC.read_text())
     assert net_a == "vgn"
-    assert sorted(wide) == ["xm2a", "xm2b", "xm2c", "xm2d"]
+    assert sorted(wide) == sorted(f"xm2_{unit}" for unit in range(16))
     gates = instance_gates(text)
     assert [name for name, gate in gates.items() if gate == biasloop.BROKEN_NET] == wide
-    assert gates["xm1"] == "vgn" and gates["xsu_sense"] == "vgn"
+    assert all(gates[f"xm1_{unit}"] == "vgn" for unit in range(4)) and gates["xsu_sense"] == "vgn"
     assert f"vx {biasloop.BROKEN_NET} vgn dc 0 ac {{vx_ac}}" in text
     assert "ix 0 vgn dc 0 ac {ix_ac}" in text
 

@@ -310,7 +310,7 @@ def test_tian_ngspice(tmp_path):
 
     write_bias(tmp_path, ["supply_ua = 400"])
     figures = post_ok("loop", tmp_path)
-    assert [name for name, _ in figures] == ["supply_ua", "pm_deg", "ugf_mhz_neg", "dc_gain_neg"]
+    assert [name for name, _ in figures] == ["supply_ua", "pm_deg", "ugf_mhz_neg", "dc_gain_neg", "dc_gain"]
     assert figures[1][1] == pytest.approx(pm, abs=0.2)
     assert figures[2][1] == pytest.approx(fu / 1e6, rel=2e-3)
     figures = dict(post_ok("biasloop", tmp_path))
@@ -479,7 +479,9 @@ def test_post_trim(tmp_path):
     write_bias(tmp_path, ["supply_ua = 400"])
     for code, f0 in enumerate(TRIM_RISING):
         write_wrdata(tmp_path / f"trim_c{code}.txt", "frequency", FREQ, {"h": lowpass(FREQ, f0 * 1e6, 1 / math.sqrt(2))})
-    figures = dict(post_ok("trim", tmp_path))
+    figures = post_ok("trim", tmp_path)
+    assert [value for name, value in figures if name == "q"] == pytest.approx([1 / math.sqrt(2)] * 8, rel=1e-3)
+    figures = dict(figures)
     assert figures["fc_mhz_c3"] == pytest.approx(9.6, rel=1e-3)
     assert figures["step_max_pct"] == pytest.approx(10.0, abs=0.1)
     assert figures["reach_up"] == pytest.approx(1.12, rel=1e-3)
@@ -544,13 +546,13 @@ def test_post_loop_two_loops(tmp_path, first, second):
     write_loop(tmp_path, "cm1", *first)
     write_loop(tmp_path, "cm2", *second)
     figures = post_ok("loop", tmp_path)
-    assert [name for name, _ in figures] == ["supply_ua", "pm_deg", "ugf_mhz_cm1", "dc_gain_cm1",
-                                             "pm_deg", "ugf_mhz_cm2", "dc_gain_cm2"]
-    for (_, pm), (_, ugf), (_, dc), poles in ((*figures[1:4], first), (*figures[4:7], second)):
+    assert [name for name, _ in figures] == ["supply_ua", "pm_deg", "ugf_mhz_cm1", "dc_gain_cm1", "dc_gain",
+                                             "pm_deg", "ugf_mhz_cm2", "dc_gain_cm2", "dc_gain"]
+    for (_, pm), (_, ugf), (_, dc), (_, dc_again), poles in ((*figures[1:5], first), (*figures[5:9], second)):
         fu, expected = two_pole_margin(*poles)
         assert pm == pytest.approx(expected, abs=0.1)
         assert ugf == pytest.approx(fu / 1e6, rel=1e-3)
-        assert dc == pytest.approx(poles[0], rel=1e-3)
+        assert dc == dc_again == pytest.approx(poles[0], rel=1e-3)
 
 
 def test_post_loop_fails(tmp_path):
@@ -566,11 +568,39 @@ def test_post_startup(tmp_path):
     time, current = late_return()
     supply = np.minimum(time / 10e-6, 1) * 1.62
     write_wrdata(tmp_path / "startup.txt", "time", time, {"vdd": supply, "iref": current})
+    (tmp_path / "startup_op.txt").write_text("iref_on_ua = 10.4\n")
     figures = dict(post_ok("startup", tmp_path))
     assert figures["settle_us"] == pytest.approx(4.0, abs=1e-3)
     assert figures["iref_ua"] == pytest.approx(10.0)
+    assert figures["iref_from_on_pct"] == pytest.approx(-100 * 0.4 / 10.4)
     write_wrdata(tmp_path / "startup.txt", "time", time, {"vdd": supply * 0.9, "iref": current})
     post_fails("startup", tmp_path)
+
+
+@pytest.mark.parametrize("forced_on", ["iref_on_ua = 10.6", "iref_on_ua = 9.4", "iref_on_ua = 1e-3", "iref_on_ua = 0",
+                                       "iref_on_ua = garbled", "iref_off = 10.0", None])
+def test_post_startup_against_forced_on(tmp_path, forced_on):
+    """A run that settles more than 5% away from the forced-on operating point, on either side, fails."""
+    time, current = late_return()
+    supply = np.minimum(time / 10e-6, 1) * 1.62
+    write_wrdata(tmp_path / "startup.txt", "time", time, {"vdd": supply, "iref": current})
+    if forced_on is not None:
+        (tmp_path / "startup_op.txt").write_text(forced_on + "\n")
+    post_fails("startup", tmp_path)
+
+
+@pytest.mark.parametrize("low, high", [(9.5, 9.7), (9.7, 9.5)])
+def test_post_supply(tmp_path, low, high):
+    write_bias(tmp_path, ["supply_ua = 400", "supply_ua_v162 = 390", "supply_ua_v198 = 410"])
+    for tag, f0 in (("corner", 9.6), ("v162", low), ("v198", high)):
+        write_wrdata(tmp_path / f"supply_{tag}.txt", "frequency", FREQ, {"h": lowpass(FREQ, f0 * 1e6, 1 / math.sqrt(2))})
+    figures = dict(post_ok("supply", tmp_path))
+    assert figures["fc_mhz"] == pytest.approx(9.6, rel=1e-3)
+    assert figures["fc_mhz_v162"] == pytest.approx(low, rel=1e-3)
+    assert figures["supply_term_pct"] == pytest.approx(100 * 0.2 / low, abs=0.02)
+    assert figures["supply_ua"] == pytest.approx(390)
+    (tmp_path / "supply_v198.txt").unlink()
+    post_fails("supply", tmp_path)
 
 
 def write_bias(folder, lines):
