@@ -1,11 +1,4 @@
-"""Draw a GDS layout to a PNG with KLayout's Python module.
-
-    python3 doc/plot_layout.py build/gds/heir_gm.gds doc/heir_gm_layout.png [--cell NAME] [--width PX]
-
-Colours come from the kit's KLayout layer properties ($PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp)
-when they are there, else KLayout's defaults. Implant, marker and text-only layers are hidden so that
-wells, diffusion, poly and the metals stay readable.
-"""
+"""PNG of a drawn cell: python3 doc/plot_layout.py GDS PNG [--cell NAME] [--width PX]"""
 
 import argparse
 import os
@@ -15,8 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-# sky130 GDS layers drawn (layer, datatype): nwell, diff, tap, poly, licon, li1, mcon, met1, via,
-# met2, via2, met3 and the metals' labels
+# implant, marker and text-only layers stay hidden
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
          (69, 20), (69, 44), (70, 20), (67, 5), (68, 5), (69, 5), (70, 5), (68, 16), (69, 16), (70, 16)}
 
@@ -27,7 +19,7 @@ def main(argv=None):
     parser.add_argument("png", type=Path)
     parser.add_argument("--cell", help="cell to draw (default: the GDS file's name, else its top cell)")
     parser.add_argument("--width", type=int, default=900, help="image width in pixels")
-    parser.add_argument("--lyp", type=Path, default=Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    parser.add_argument("--lyp", type=Path, default=Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     args = parser.parse_args(argv)
 
     view = lay.LayoutView()

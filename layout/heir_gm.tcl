@@ -1,30 +1,9 @@
-# heir_gm: the gm cell of Heir-Biquad (cells/heir_gm.sp), drawn in Magic from the sky130 device
-# generators and wired by hand. `make gds` runs it as
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/heir_gm.tcl
-# and it writes build/gds/heir_gm.gds.
-#
-# Floor plan, bottom to top; x is symmetric about 0.
-#   p-tap ring (vss) around the n-devices; met1 on its bottom and sides
-#     tail row    xtail1 xtail2: gates above, sources down to the ring, drains on the met2 track tail
-#     channel     met2 tracks vbn, inn, inp
-#     input row   dummy xinp1 xinn1 xinn2 xinp2 dummy (A B B A): gates below, sources on met2 tail,
-#                 drains up in met1 across the ring's top side (li only there)
-#   met2 tracks outp and outn between the two rings: every input and load drain runs in met1
-#   straight to its own output's track, so no met3 carries an output
-#   n-tap ring (vdd) and n-well around the p-devices; met1 on its top and sides
-#     load row    xctlp1, fixed loads p n p n p n, xctln1 (its mirror image swaps outp and outn):
-#                 gates above, sources down onto the ring's bottom side, drains down across it
-#     channel     met2 tracks vbp, vcmfb
-#   met3 straps carry tail from the input row to the tail row.
-# Ports are labelled on metal: vss and vdd on the rings, inp vbn vbp on the left ends of their
-# tracks, inn vcmfb on the right ends, outp and outn on the outer ends of their tracks.
-
-# ---------------- sizes and counts (um) ----------------
+# sizes and counts (um)
 set in_w     7.5                        ;# input unit W
 set in_l     4                          ;# input unit L
 set in_row   {xinp1 xinn1 xinn2 xinp2}  ;# the common-centroid row, A B B A
 set in_dummy 1                          ;# shorted dummies at each end of the input row
-set tail_w   32                         ;# W of each tail device
+set tail_w   64                         ;# W of each tail device
 set tail_l   4
 set tail_nf  4                          ;# fingers of each tail device (finger W = tail_w / tail_nf)
 set tail_n   2                          ;# tail devices
@@ -45,7 +24,7 @@ set stub_w   0.3                        ;# met1 gate stub width
 set ring_m1  0.3                        ;# met1 width on the tap rings
 set strap_w  0.4                        ;# met3 strap width
 
-# ---------------- helpers ----------------
+# helpers
 proc g {um} { return [expr {round($um * 200.0)}] }             ;# um to Magic's 5 nm units
 proc u {iu} { return [expr {$iu / 200.0}] }
 proc lmin {l} { return [tcl::mathfunc::min {*}$l] }
@@ -158,7 +137,7 @@ proc lbl {text layer x y} {
     port make
 }
 
-# ---------------- devices and rows ----------------
+# devices and rows
 set dev_in   [devcell nfet $in_w $in_l 1 bot]
 set dev_tail [devcell nfet [expr {double($tail_w) / $tail_nf}] $tail_l $tail_nf top]
 set dev_ld   [devcell pfet $ld_w $ld_l 1 top]
@@ -226,11 +205,11 @@ placerow $row_tail $y_tail
 placerow $row_in   $y_in
 placerow $row_ld   $y_ld
 
-# ---------------- substrate and well ----------------
+# substrate and well
 ring ptap [expr {-$xr}] $y_rb $xr $y_rt {b l r}
 ring ntap [expr {-$xr}] $y_wb $xr $y_wt {t l r}
 
-# ---------------- tail ----------------
+# tail
 set tl [lindex $row_tail 0 0]; set tr [lindex $row_tail end 0]
 hwire metal2 $tail_tw [lindex $D($tl,strips) 0] [lindex $D($tr,strips) end] $t_tail
 hwire metal2 $trk_w [expr {-$xe}] [expr {$D($tr,x) + 0.5}] $y_vbn
@@ -249,7 +228,7 @@ foreach item $row_tail {
     gate $t $y_vbn
 }
 
-# ---------------- input pair ----------------
+# input pair
 # Units pair off from the ends of the row: the two of a pair face each other with their drains,
 # and neighbouring pairs with their sources (S D | D S | S D | D S for A B B A).
 set n [llength $in_row]
@@ -275,8 +254,7 @@ in_gate xinn1 inn
 in_gate xinn2 inn
 in_gate xinp2 inp
 
-# drains, one line a unit: the drain strip runs up to its output's track (a fault that drains a
-# unit to the wrong output changes the net on that unit's line)
+# drains, one line a unit, each strip up to its output's track
 proc in_drain {unit net} { global D t_out; strap_to $D($unit,d) $D($unit,yt) $t_out($net) }
 in_drain xinp1 outn
 in_drain xinn1 outp
@@ -304,7 +282,7 @@ foreach x [list [expr {-$xt}] $xt] {
     via2 $x $t_src
 }
 
-# ---------------- loads ----------------
+# loads
 # Fixed units turn their drains outward, so that no outp drain faces an outn drain; the controlled
 # units at the ends turn theirs inward, onto the drain of the fixed unit beside them.
 foreach item $row_ld {
@@ -336,7 +314,7 @@ set x_hi [expr {max([lmax $px], [lmax [lmap u $in_row {expr {abs($D($u,d))}}]]) 
 hwire metal2 $trk_w $x_lo $x_hi $t_out(outp)
 hwire metal2 $trk_w [expr {-$x_hi}] [expr {-$x_lo}] $t_out(outn)
 
-# ---------------- ports ----------------
+# ports
 lbl vss   metal1 [expr {-$xr}] $y_rb
 lbl vdd   metal1 [expr {-$xr}] $y_wt
 lbl vbn   metal2 [expr {-$xe + 0.2}] $y_vbn
@@ -347,7 +325,7 @@ lbl vcmfb metal2 [expr {$xe - 0.2}] $y_vcm
 lbl outp  metal2 [expr {$x_lo + 0.15}] $t_out(outp)
 lbl outn  metal2 [expr {-$x_lo - 0.15}] $t_out(outn)
 
-# ---------------- write ----------------
+# write
 select top cell
 puts "heir_gm: [u [box width]] x [u [box height]] um"
 set out [file normalize [file join [file dirname [info script]] .. build gds heir_gm.gds]]
