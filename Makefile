@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all setup build gds test unit signoff sim trim clean
+.PHONY: all setup build gds test unit signoff sim trim crossings clean
 
 all: build
 
@@ -37,6 +37,14 @@ sim:
 
 trim:
 	signoff sim signoff/heir_biquad.toml trim --corner tt
+
+CROSSINGS := ac tone cmfb noise startup
+
+crossings:
+	mkdir -p build
+	$(PYTHON) sweep/crossings.py config > build/crossings.toml
+	-signoff sim build/crossings.toml $(CROSSINGS) --corner $$($(PYTHON) sweep/crossings.py corners) --samples 0 -j 8 > build/crossings.log 2>&1
+	$(PYTHON) sweep/crossings.py report build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSINGS)) build/crossings.log > doc/crossings.rst
 
 clean:
 	rm -rf build
