@@ -5,8 +5,9 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH ?= ac
 CORNER ?= tt
+JOBS ?= 8
 
-.PHONY: all setup build gds test unit signoff sim trim crossings clean
+.PHONY: all setup build gds test unit signoff sim trim headroom crossings clean
 
 all: build
 
@@ -38,12 +39,15 @@ sim:
 trim:
 	signoff sim signoff/heir_biquad.toml trim --corner tt
 
+headroom:
+	signoff sim signoff/heir_biquad.toml headroom --schematic --corner tt,ff_rchigh_hot,ss_rclow_cold,ff_rchigh_cold,ss_rclow_hot --samples 0
+
 CROSSINGS := ac tone cmfb noise startup
 
 crossings:
 	mkdir -p build
 	$(PYTHON) sweep/crossings.py config > build/crossings.toml
-	-signoff sim build/crossings.toml $(CROSSINGS) --corner $$($(PYTHON) sweep/crossings.py corners) --samples 0 -j 8 > build/crossings.log 2>&1
+	-signoff sim build/crossings.toml $(CROSSINGS) --corner $$($(PYTHON) sweep/crossings.py corners) --samples 0 -j $(JOBS) > build/crossings.log 2>&1
 	$(PYTHON) sweep/crossings.py report build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSINGS)) build/crossings.log > doc/crossings.rst
 
 clean:

@@ -24,15 +24,6 @@ op
 let supply_ua = -1e6 * i(vsupply)
 echo "supply_ua = $&supply_ua" > bias.txt
 
-* gm of one narrow bias unit, and gm r of the narrow device (both units) with the core resistor
-let gm1 = @m.xdut.xcore.xbias.xm1_0.msky130_fd_pr__nfet_01v8[gm]
-let gm1b = @m.xdut.xcore.xbias.xm1_1.msky130_fd_pr__nfet_01v8[gm]
-let iwide = @m.xdut.xcore.xbias.xm2_0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_8.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_9.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_10.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_11.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_12.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_13.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_14.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbias.xm2_15.msky130_fd_pr__nfet_01v8[id]
-let gm_r = (gm1 + gm1b + @m.xdut.xcore.xbias.xm1_2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xbias.xm1_3.msky130_fd_pr__nfet_01v8[gm]) * v(xdut.xcore.xbias.src) / iwide
-let gm_us = 1e6 * gm1
-echo "gm_us = $&gm_us"
-echo "gm_r = $&gm_r"
-
 save v(inp) v(inn) v(outp) v(outn)
 ac dec 40 10k 1g
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
