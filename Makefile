@@ -22,6 +22,7 @@ gds: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	test -s $@
 

@@ -90,3 +90,58 @@ Halving the PMOS density raised the loads' share of the noise, and ff_rclow_hot 
 against 200 uV. The input devices, the narrow bias device and the node capacitance were
 scaled by 1.15 (W=13 to W=15, the core resistor shortened from 8.7 to 7.5 um, the MIM
 unit from 5.66 to 6.12 um), which brought ff_rclow_hot to 187 uV for 0.71 mW at tt.
+
+Corner frequency outside its window over mismatch
+-------------------------------------------------
+
+On the sweep's corners, 16 mismatch samples of the first circuit reached 6.89 MHz at
+ff_rchigh_hot and 13.15 MHz at ss_rclow_cold, with sigma(fc) of 1.2%. The bias core's gm
+sets every cell's gm, so its mismatch reaches fc one for one. The core resistor of 0.69 um
+width carried most of it through its head resistance. The resistor is now four 5.73 um
+segments, which brought sigma(fc) at tt to 0.68%. The narrow and wide devices are now four
+and sixteen copies of the input unit, so the pair's threshold mismatch, which counts against
+a source voltage of only 0.09 V, is halved, and the core's mirrors grew with them. sigma(fc)
+is 0.41% at tt, 0.37% at ff_rchigh_hot and 0.42% at ss_rclow_cold, and the 96 samples span
+7.17 to 12.73 MHz (schematic, ``signoff sim signoff/heir_biquad.toml ac --samples 16``).
+
+Common-mode loops with a DC gain of 1.6 at ss_rclow_hot
+-------------------------------------------------------
+
+At ss_rclow_hot and 1.62 V the triode tail replica of heir_vcm put vcm at 1.39 V, 0.18 V
+above what the tails need, and the PMOS loads sat 0.08 V above Vdsat. Both common-mode loops
+kept a DC gain of only 1.6 to 1.8. The replica is now a copy of the tail at the tail's
+density with gate on vbn, saturated, carrying half of a unit current, while a res_high_po
+carries the other half and sets the tail node at I R. Because the core makes I R track the
+overdrive, the tails keep 0.10 to 0.14 V above Vdsat at every corner and the loads 0.15 V at
+ss_rclow_hot. Node 1's loop gain then rose only to 4.2, because GQ's tail conductance loads
+node 1 for the common mode. The error pair was widened from W=2 to W=8 and the fold diode now
+carries a quarter of a unit current into a mirror of six units, which raised node 1's DC gain
+to 12.9 to 39.8 over the corners with 63 to 68 degrees of phase margin.
+
+Node 2's loop negative at DC once more
+--------------------------------------
+
+With the saturated replica the tails first kept only 70 to 90 mV above Vdsat, and the
+double-injection probe read T(0) near -51 on node 2's loop at tt, the coupling through G2's
+and G3's tails described above. The tails, the vbn diode and every vbn mirror moved to half
+the density (the tail unit from W=32 to W=64 at L=4), which lowers Vdsat by about a quarter
+for the same tail voltage. T(0) of node 2 is positive at every corner and at the 60
+crossing corners listed in doc/crossings.rst.
+
+Phase margin of 60 degrees with long controlled loads
+-----------------------------------------------------
+
+Moving the controlled loads and the CMFB output diode from W=6 L=2 to W=12 L=4 cut their
+output conductance, but added gate capacitance on vcmfb and lowered the phase margin of
+node 1's loop to 60.3 degrees at ss_rclow_cold. They went back to W=6 L=2, for 63.4 degrees
+there, once the error amplifier gave enough gain on its own.
+
+Q flat at 0.695 over the trim codes
+-----------------------------------
+
+Giving node 1 three capacitor cells with a smaller fixed part, against six on node 2, makes
+both nodes switch the same fraction of their capacitance, and Q no longer moved with the code
+(0.694 to 0.695 at tt, against 0.669 to 0.760 before). It sat below 0.707, because the node
+conductance lowers Q below the square root of the capacitance ratio. Node 1's trim units
+are now 3.6% larger (6.23 um against 6.12 um) and its fixed units 4.0 um square, which gives
+0.706 at every code at tt.
