@@ -40,7 +40,8 @@ def bounds():
     for path in ROWS:
         with open(path, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
-                if row.get("stretch") or row.get("samples"):
+                # rows held at named corners only, or over mismatch, do not apply here
+                if row.get("stretch") or row.get("samples") or row.get("corners"):
                     continue
                 bench, name = row["figure"].split(".")
                 if bench in BENCHES:
@@ -70,8 +71,13 @@ def report(run_dir, sim_log):
     names = [name for name, *_ in corners()]
     table, misses, worst = [], [], {}
     for bench in BENCHES:
-        for corner in names:
-            folder = Path(run_dir) / "spec" / bench / corner
+        # rows that run at both supplies add the supply to the folder's name
+        folders = sorted((Path(run_dir) / "spec" / bench).glob("x_*"))
+        missing = [name for name in names if not any(f.name.startswith(name) for f in folders)]
+        if missing:
+            raise SystemExit(f"crossings: no {bench} run at {', '.join(missing)}")
+        for folder in folders:
+            corner = folder.name
             values = figures(folder)
             post = (folder / "post.log").read_text(errors="replace").strip().splitlines()
             if post and not FIGURE.match(post[-1]):
@@ -104,8 +110,11 @@ def report(run_dir, sim_log):
                 f"     - {high:.5g}", f"     - {high_at}"]
     out += ["", "Misses", "------", ""]
     out += [f"- {miss}" for miss in misses] or ["No figure of a row's bench lies outside that row's limits."]
-    out += ["", "Every figure", "------------", "", "::", ""]
-    out += [f"   {bench:8} {corner:24} {name:22} {value:.6g}" for bench, corner, name, value in table]
+    out += ["", "Every run", "---------", "", "::", ""]
+    runs = {}
+    for bench, corner, name, value in table:
+        runs.setdefault((bench, corner), []).append(f"{name}={value:.5g}")
+    out += [f"   {bench} {corner}: {', '.join(values)}" for (bench, corner), values in runs.items()]
     return "\n".join(out) + "\n"
 
 
