@@ -1,0 +1,12 @@
+[[spec]]
+name = "fc"
+figure = "ac.fc_mhz"
+min = 7.0
+max = 13.0
+
+[[spec]]
+name = "q"
+figure = "ac.q"
+min = 0.69
+max = 0.73
+corners = ["tt"]
