@@ -44,12 +44,15 @@ headroom:
 	signoff sim signoff/heir_biquad.toml headroom --schematic --corner tt,ff_rchigh_hot,ss_rclow_cold,ff_rchigh_cold,ss_rclow_hot --samples 0
 
 CROSSINGS := ac tone cmfb noise startup
+NETLIST ?= extracted
+CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSINGS))
 
 crossings:
-	mkdir -p build
+	mkdir -p build doc/crossings
 	$(PYTHON) sweep/crossings.py config > build/crossings.toml
-	-signoff sim build/crossings.toml $(CROSSINGS) --corner $$($(PYTHON) sweep/crossings.py corners) --samples 0 -j $(JOBS) > build/crossings.log 2>&1
-	$(PYTHON) sweep/crossings.py report build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSINGS)) build/crossings.log > doc/crossings.rst
+	-signoff sim build/crossings.toml $(CROSSINGS) --corner $$($(PYTHON) sweep/crossings.py corners) \
+		--samples 0 -j $(JOBS) $(if $(filter schematic,$(NETLIST)),--schematic) > build/crossings.log 2>&1
+	$(PYTHON) sweep/crossings.py report $(CROSSING_RUN) build/crossings.log $(NETLIST) > doc/crossings/$(NETLIST).rst
 
 clean:
 	rm -rf build

@@ -39,7 +39,7 @@ def test_config_names_every_crossing():
 @pytest.mark.parametrize("low, high", [(6.9, 9.5), (9.5, 6.9)])
 def test_report_lists_a_miss_in_either_order(tmp_path, grid, low, high):
     log = write_run(tmp_path, {"x_tt_rctyp_cold_1v62": low, "x_tt_rctyp_cold_1v98": high})
-    text = crossings.report(tmp_path, log)
+    text = crossings.report(tmp_path, log, "schematic")
     corner = "x_tt_rctyp_cold_1v62" if low < high else "x_tt_rctyp_cold_1v98"
     assert f"- ac at {corner}: fc_mhz = 6.9 misses row fc" in text
     assert text.count("misses row") == 1
@@ -51,15 +51,15 @@ def test_report_lists_a_miss_in_either_order(tmp_path, grid, low, high):
 def test_report_lists_a_failed_post(tmp_path, grid):
     log = write_run(tmp_path, {"x_tt_rctyp_cold_1v62": 9.0, "x_tt_rctyp_cold_1v98": 9.1},
                     post="post loop: T at the lowest frequency is not positive\n")
-    assert "- ac at x_tt_rctyp_cold_1v62: post loop: T at the lowest frequency is not positive" in crossings.report(tmp_path, log)
+    assert "- ac at x_tt_rctyp_cold_1v62: post loop: T at the lowest frequency is not positive" in crossings.report(tmp_path, log, "schematic")
 
 
 def test_report_refuses_missing_and_garbled_runs(tmp_path, grid):
     log = write_run(tmp_path, {"x_tt_rctyp_cold_1v62": 9.0})
     with pytest.raises(SystemExit):
-        crossings.report(tmp_path, log)
+        crossings.report(tmp_path, log, "schematic")
     (tmp_path / "spec" / "ac" / "x_tt_rctyp_cold_1v98").mkdir()
     (tmp_path / "spec" / "ac" / "x_tt_rctyp_cold_1v98" / "run.log").write_text("fc_mhz = 9.x\n")
     (tmp_path / "spec" / "ac" / "x_tt_rctyp_cold_1v98" / "post.log").write_text("")
     with pytest.raises(SystemExit):
-        crossings.report(tmp_path, log)
+        crossings.report(tmp_path, log, "schematic")
