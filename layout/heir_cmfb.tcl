@@ -14,7 +14,7 @@ set pair_l 2
 set pair_fingers 2
 set tail_w 32
 set tail_l 4
-set tail_fingers 2
+set tail_fingers 4
 
 # local pmos bias and folded sources
 set pbias_w 12
@@ -236,8 +236,15 @@ set nmir [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
 set gmir [mos_geom $diode_w $diode_l $mirror_nf 0 1 0]
 set mirror_nets [strip_nets $mirror_fingers vss]
 
-set main_fingers [concat [lrepeat [expr {$pbias_count / 2}] pbias] [lrepeat $fold_count fold] \
-    [lrepeat $fold_count foldref] [lrepeat [expr {$pbias_count / 2}] pbias]]
+# an odd count of fold units shares drains only with the pbias diodes in the middle
+if {$fold_count % 2} {
+    set main_fingers [concat [lrepeat $fold_count fold] [lrepeat $pbias_count pbias] \
+        [lrepeat $fold_count foldref]]
+} else {
+    set pbias_end [lrepeat [expr {$pbias_count / 2}] pbias]
+    set main_fingers [concat $pbias_end [lrepeat $fold_count fold] \
+        [lrepeat $fold_count foldref] $pbias_end]
+}
 set main_nf [llength $main_fingers]
 set pmain [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w $pbias_w l $pbias_l nf $main_nf topc 0 viagt 100]
@@ -276,7 +283,7 @@ set y_bias [geo $gbias ring_y]
 set y_pair [geo $gpair ring_y]
 
 # channel tracks between the rows
-set row_n_top [expr {max(2 * $y_bias, 2 * $y_sh, 2 * $y_mir)}]
+set row_n_top [expr {max(2 * $y_bias, 2 * $y_sh, 2 * $y_mir, 2 * $y_pair)}]
 set y_t4 [expr {$row_n_top + 1.0}]
 set y_t3 [expr {$y_t4 + $track}]
 set y_t2 [expr {$y_t3 + $track}]
@@ -288,6 +295,12 @@ set y_main [expr {$y_vdd - [geo $gmain ring_y]}]
 set y_out [expr {$y_vdd - [geo $gout ring_y]}]
 set x_out [expr {$inner_left + [geo $gout ring_x]}]
 set x_main [expr {$x_out + [geo $gout ring_x] + $gap + [geo $gmain ring_x]}]
+
+# pbias drops straight from the pmos gate strap, so the first pbias strip of the tail
+# mirror must lie under the strap; move whichever row is short of it
+set x_pbias [strip_x $gbias $x_bias [lindex [strips_of $bias_nets pbias] 0]]
+set x_main [expr {max($x_main, $x_pbias - [finger_x $gmain 0 [expr {$main_nf - 1}]])}]
+set x_bias [expr {max($x_bias, $x_bias + [finger_x $gmain $x_main 0] - $x_pbias)}]
 
 # sense array on top, capacitors under its sense end and the pair below them
 set rs_y [expr {$y_vdd + 3.3 + $rs_ring_y}]
@@ -302,8 +315,12 @@ set x_capp [expr {max($x_sense_drop - $shunt_w / 2.0 - 0.67 - 2 * $cap_half_x - 
 set x_capn [expr {$x_capp + 2 * $cap_half_x + 1.0}]
 set y_cap [expr {$y_vdd - 0.6 - $cap_half_y}]
 set x_bridge [expr {($x_capp + $x_capn) / 2.0}]
+
+# sense climbs in a lane left of the pair, clear of the tail mirror and the pmos row
 set x_pair [expr {max($x_capp - $cap_half_x - 2.6,
-    $x_bias + [geo $gbias ring_x] + 2 * $gap + [geo $gpair ring_x])}]
+    $x_bias + [geo $gbias ring_x] + 2 * $gap + [geo $gpair ring_x],
+    $x_main + [geo $gmain ring_x] + 2 * $lane + 1.95 + [geo $gpair ring_x])}]
+set x_sense_lane [expr {$x_pair - [geo $gpair ring_x] - 1.95}]
 
 place $rsense 0 $rs_y
 place $rshift $x_sh $y_sh
@@ -380,8 +397,10 @@ rect m3 [expr {$x_capp + $cap_half_x - 0.1}] [expr {$y_cap - $cap_half_y}] \
 set y_sense_jog [expr {$y_cap + $cap_half_y + 0.4}]
 via1 $x_sense_drop [expr {$rs_y - $head_in}]
 vwire m2 $x_sense_drop $y_sense_jog [expr {$rs_y - $head_in}] 0.3
-hwire m2 [expr {min($x_bridge, $x_sense_drop) - 0.15}] \
-    [expr {max($x_bridge, $x_sense_drop) + 0.15}] $y_sense_jog 0.3
+hwire m2 [expr {min($x_bridge, $x_sense_drop, $x_sense_lane) - 0.15}] \
+    [expr {max($x_bridge, $x_sense_drop, $x_sense_lane) + 0.15}] $y_sense_jog 0.3
+vwire m2 $x_bridge $y_cap $y_sense_jog 0.3
+via2 $x_bridge $y_cap
 
 # error pair with sense gates on the top pads and vcm gates on the bottom pads
 set y_gate_sense [expr {$y_pair + [geo $gpair top_pad]}]
@@ -400,11 +419,10 @@ for {set i 0} {$i < $pair_nf} {incr i} {
         lappend xs_ref $x
     }
 }
-lappend xs_sense $x_bridge
+lappend xs_sense $x_sense_lane
 hwire m3 [tcl::mathfunc::min {*}$xs_sense] [tcl::mathfunc::max {*}$xs_sense] $y_gate_sense 0.4
-via2 $x_bridge $y_gate_sense
-vwire m2 $x_bridge $y_gate_sense $y_sense_jog 0.3
-via2 $x_bridge $y_cap
+via2 $x_sense_lane $y_gate_sense
+vwire m2 $x_sense_lane $y_gate_sense $y_sense_jog 0.3
 
 set x_vcm [expr {$x_pair - [geo $gpair ring_x] - 0.65}]
 hwire m3 $x_vcm [tcl::mathfunc::max {*}$xs_ref] $y_gate_ref 0.4
@@ -507,12 +525,8 @@ vwire m2 $x_foldref_lane $y_t2 $y_main_body 0.3
 via2 $x_foldref_lane $y_t2
 dict lappend tracks $y_t2 $x_foldref_lane
 
-# pbias drops straight onto the tail mirror's drain bus
+# pbias drop onto the tail mirror's drain bus
 set x_pbias [strip_x $gbias $x_bias [lindex [strips_of $bias_nets pbias] 0]]
-set x_main_last [finger_x $gmain $x_main [expr {$main_nf - 1}]]
-if {$x_pbias < [finger_x $gmain $x_main 0] || $x_pbias > $x_main_last} {
-    error "the pbias drop misses the pmos gate strap"
-}
 via1 $x_pbias $y_pbias
 vwire m2 $x_pbias $y_pbias_bus $y_pbias 0.3
 
