@@ -9,12 +9,12 @@ xg1 inp inn n1p n1n vbp vbn cmfb1_in vdd vss heir_gm
 xg2 outn outp n1p n1n vbp vbn cmfb1_in vdd vss heir_gm
 xgq n1n n1p n1p n1n vbp vbn cmfb1_in vdd vss heir_gm
 xcmfb1 n1p n1n vcm cmfb1_out vbn vdd vss heir_cmfb
-xc1p1 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.96 trim_w=6.17
-xc1p2 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.96 trim_w=6.17
-xc1p3 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.96 trim_w=6.17
-xc1n1 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.96 trim_w=6.17
-xc1n2 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.96 trim_w=6.17
-xc1n3 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.96 trim_w=6.17
+xc1p1 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
+xc1p2 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
+xc1p3 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
+xc1n1 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
+xc1n2 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
+xc1n3 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
 
 * second integrator (node 2): six capacitor cells to node 1's three, so that the
 * trim units keep the 1:2 ratio of the node totals

@@ -5,8 +5,8 @@ set sense_segments 50
 set sense_dummies 1
 
 # shunt capacitors
-set shunt_w 5
-set shunt_l 5
+set shunt_w 10
+set shunt_l 10
 
 # error pair and tail, common centroid
 set pair_w 8
@@ -28,8 +28,8 @@ set shift_l 15
 set shift_segments 4
 
 # nmos diodes and mirror
-set diode_w 4
-set diode_l 2
+set diode_w 2
+set diode_l 1
 set diode_count 2
 set mirror_count 7
 
