@@ -18,12 +18,13 @@ xsense fold sense tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 xref foldref vcm tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* folded output, diodes and mirror short for a high pole at foldgate. The pair's drains sit on nmos diodes raised by 15 kohm, because at
+* folded output. The pair's drains sit on nmos diodes raised by 15 kohm, because at
 * 1.62 v a pmos diode there would push the pair into triode. The reference side is
 * a copy of the sense side so both drains sit at one level. Each diode carries a
 * quarter of a unit current, as much as one side of the pair, and seven mirror units
 * turn it round at 3.5 times; that ratio sets node 1's dc loop gain above 10 at
-* ss_rclow_hot, where gq's tail conductance loads node 1.
+* ss_rclow_hot, where gq's tail conductance loads node 1. Diodes and mirror are
+* short, for a high pole at foldgate.
 xfold1 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xfold2 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xshift fold foldgate vss sky130_fd_pr__res_high_po w=0.35 l=15
