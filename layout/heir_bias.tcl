@@ -16,7 +16,11 @@ set cascode_l 1
 set cascode_units(pc1) 16
 set cascode_units(pc2) 16
 set cascode_units(pc3) 4
-set diode_w 32
+set wide_cas_w 240
+set wide_cas_l 1
+set wide_cas_fingers 6
+set shift_l 6.5
+set diode_w 64
 set diode_l 4
 set diode_fingers 2
 set load_w 0.42
@@ -31,6 +35,7 @@ set ring_gap 1.2
 set channel 3.0
 set trunk_w 0.8
 set res_w 5.73
+set shift_w 1.41
 
 # drawing helpers
 proc ongrid {value} {
@@ -133,7 +138,7 @@ proc pair_row {r} {
 
 proc pair_bus_y {r net} {
     global pair_bus
-    set order {vbp src vgn vss}
+    set order {dx src vgn vss}
     if {$r % 2} { set order [lreverse $order] }
     return [expr {[pair_row $r] + (1.5 - [lsearch $order $net]) * $pair_bus}]
 }
@@ -180,7 +185,8 @@ set ring_top {guard 1 viagt 90}
 load heir_bias
 
 # floorplan with the pair in the middle, cascodes and mirror above, resistor
-# below, start-up devices left and vbn diode right of the pair
+# below, vbn diode right of the pair, and left of it the wide device's cascode,
+# the level shift and the start-up devices
 set half_group [expr {$wide_units / $narrow_units / 2}]
 set group [concat [lrepeat $half_group B] A [lrepeat $half_group B]]
 set row_units [concat D [lrepeat [expr {$narrow_units / $pair_rows}] {*}$group] D]
@@ -211,6 +217,15 @@ set diode_bus [expr {$diode_fw / 4.0}]
 set x_xn [expr {max($pair_rx + 2 * $ring_gap + $diode_rx, $x_c2 + $c_rx + $ring_gap + $c3_rx)}]
 set x_c3 $x_xn
 
+set cas_fw [expr {$wide_cas_w / double($wide_cas_fingers)}]
+set cas_rx [ring_x $wide_cas_fingers $wide_cas_l]
+set cas_ry [ring_y $cas_fw $polycont_n]
+set cas_pad [pad $cas_fw $polycont_n]
+set x_cas [expr {-$pair_rx - $ring_gap - $cas_rx}]
+set y_cas [expr {$pair_ry - $cas_ry}]
+set shift_rx [expr {($shift_w + 1.13) / 2}]
+set shift_ry [expr {($shift_l + 5.29) / 2}]
+
 set load_rx [ring_x 1 $load_l]
 set load_sd [expr {$load_l / 2.0 + 0.145}]
 set sense_sd [expr {$sense_l / 2.0 + 0.145}]
@@ -219,7 +234,8 @@ set inject_sd [expr {$inject_l / 2.0 + 0.145}]
 set inject_rx [ring_x 1 $inject_l]
 set column [expr {max($sense_sd + $sense_rx, $inject_rx)}]
 set x_sense [expr {min($x_c1 - $c_rx - $ring_gap - $load_rx - $load_sd, \
-    -$pair_rx - 2 * $ring_gap - $column)}]
+    $x_cas - $cas_rx - $ring_gap - $column)}]
+set x_shift [expr {$x_sense + $column - $shift_rx}]
 set x_load [expr {$x_sense + $load_sd}]
 set y_load [expr {$y_c + $c_pad - [pad $load_w $polycont_p]}]
 
@@ -245,17 +261,19 @@ set x_vgn [expr {$x_c1 - $c_rx / 2}]
 set x_pc1 [expr {$x_c1 + $c_rx / 2}]
 set x_pc2 [expr {$x_c2 - $c_rx / 2}]
 set x_vbp [expr {min($x_c2 + $c_rx / 2, [finger [expr {$m_nf - 2}] $m_nf $mirror_l] + $mirror_l / 2.0 - 0.6)}]
+set x_vbp_left [expr {$x_cas + $cas_rx / 2}]
+set x_vcg [expr {$x_cas - $cas_rx / 2}]
 set x_pc3 [expr {$x_c3 - 1.7}]
 set x_vbn $x_c3
 set x_r [expr {$x_src - (1 - ($res_nx - 1) / 2.0) * $res_pitch}]
-set bus_x [expr {max($sd + 0.3 - [unit_x 1], 0.6 - $x_vgn, $x_vbp + 0.6, 0.6 - $x_src)}]
+set bus_x [expr {max($sd + 0.3 - [unit_x 1], 0.6 - $x_vgn, 0.6 - $x_src)}]
 set m_bus_x [expr {max([strip $m_nf $m_nf $mirror_l] + 0.3, 0.6 - $x_pc1, $x_pc2 + 0.6, $x_pc3 + 0.6)}]
 
 # pair units, each on its own diffusion
 set unit_cell [device nfet_01v8 w $pair_w l $pair_l nf 1 guard 0]
 
 # wide and dummy unit terminals: drain source
-set terminals(B) {vbp src}
+set terminals(B) {dx src}
 set terminals(D) {vss vss}
 
 # narrow unit terminals
@@ -312,10 +330,13 @@ sky130::guard_ring [expr {2 * $pair_rx}] [expr {2 * $pair_ry}] [dict merge $sky1
 popstack
 place heir_bias_pair_ring 0 0
 
+# dx buses run on left into the cascode's sources
+set dx_x [expr {$x_cas + [strip 0 $wide_cas_fingers $wide_cas_l] - 0.3}]
 for {set r 0} {$r < $pair_rows} {incr r} {
-    foreach net {vbp src vgn} {
+    foreach net {dx src vgn} {
         set y [pair_bus_y $r $net]
-        rect m2 [expr {-$bus_x}] [expr {$y - $pair_bus / 4}] $bus_x [expr {$y + $pair_bus / 4}]
+        set x1 [expr {$net eq "dx" ? $dx_x : -$bus_x}]
+        rect m2 $x1 [expr {$y - $pair_bus / 4}] $bus_x [expr {$y + $pair_bus / 4}]
     }
     set y [pair_bus_y $r vss]
     rect m2 [expr {-$pair_rx - 0.3}] [expr {$y - $pair_bus / 4}] [expr {$pair_rx + 0.3}] [expr {$y + $pair_bus / 4}]
@@ -323,6 +344,28 @@ for {set r 0} {$r < $pair_rows} {incr r} {
         via1 [expr {$side * $pair_rx}] $y 0.26 [expr {$pair_bus / 2 - 0.2}]
     }
 }
+
+# wide device's cascode, its fingers long enough for both rows' dx buses to
+# reach the sources; the drains take the level of the upper src bus, which is
+# clear of the dx and vgn buses that cross it
+set y_vbp [pair_bus_y 0 src]
+place [device nfet_01v8 w $cas_fw l $wide_cas_l nf $wide_cas_fingers guard 1 viagl 100 viagr 100] $x_cas $y_cas
+rect m2 [expr {$x_cas + [strip 1 $wide_cas_fingers $wide_cas_l] - 0.3}] [expr {$y_vbp - $pair_bus / 4}] \
+    [expr {$x_cas + [strip $wide_cas_fingers $wide_cas_fingers $wide_cas_l]}] [expr {$y_vbp + $pair_bus / 4}]
+for {set k 0} {$k <= $wide_cas_fingers} {incr k} {
+    set x [expr {$x_cas + [strip $k $wide_cas_fingers $wide_cas_l]}]
+    if {$k % 2} {
+        via1 $x $y_vbp 0.26 [expr {$pair_bus / 2 - 0.2}]
+    } else {
+        foreach r [list 0 $last] {
+            via1 $x [pair_bus_y $r dx] 0.26 [expr {$pair_bus / 2 - 0.2}]
+        }
+    }
+}
+foreach sign {1 -1} {
+    gate_strip $x_cas $wide_cas_fingers $wide_cas_l 0 [expr {$wide_cas_fingers - 1}] [expr {$y_cas + $sign * $cas_pad}]
+}
+rect m1 [expr {$x_cas + $cas_rx - 0.115}] -0.5 [expr {-$pair_rx + 0.115}] 0.5
 
 # cascodes, sources on the upper bus and drains on the lower
 array set x_group [list pc1 $x_c1 pc2 $x_c2 pc3 $x_c3]
@@ -341,6 +384,10 @@ foreach net {pc1 pc2 pc3} {
         via1 [expr {$x + [strip $k $nf $cascode_l]}] [expr {$y_c + $sign * $c_bus}] 0.26 [expr {$c_bus - 0.2}]
     }
 }
+
+# pc1 cascode drains on to the vcg trunk
+rect m2 [expr {$x_vcg - 0.4}] [expr {$y_c - $c_bus - 0.5}] \
+    [expr {$x_c1 + [strip 0 $cascode_units(pc1) $cascode_l]}] [expr {$y_c - $c_bus + 0.5}]
 
 # start-up load, gate pads in line with the cascodes
 place [device pfet_01v8 w $load_w l $load_l nf 1 {*}$ring_top viagr 100] $x_load $y_load
@@ -443,17 +490,29 @@ via1 $x_sd $y_vgn 0.26 0.26
 rect m2 [expr {$x_sd - 0.13}] [expr {$y_vgn - $pair_bus / 4}] [expr {-$bus_x}] [expr {$y_vgn + $pair_bus / 4}]
 rect m1 [expr {$x_sd + $sense_sd - 0.115}] [expr {$y_sd - $sense_w / 2.0}] \
     [expr {$x_sd + $sense_rx + 0.115}] [expr {$y_sd + $sense_w / 2.0}]
-rect m1 [expr {$x_sd + $sense_rx - 0.115}] [expr {$y_sd - 0.5}] [expr {-$pair_rx + 0.115}] [expr {$y_sd + 0.5}]
+rect m1 [expr {$x_sd + $sense_rx - 0.115}] [expr {$y_sd - 0.5}] [expr {$x_cas - $cas_rx + 0.115}] [expr {$y_sd + 0.5}]
 
-# start-up injector, drain on the upper vbp bus
-set y_inj [pair_bus_y 0 vbp]
+# start-up injector, drain on the cascode's vbp bus
+set y_inj $y_vbp
 place [device nfet_01v8 w $inject_w l $inject_l nf 1 guard 1 viagl 100 viagr 100] $x_sense $y_inj
 stack $x_sense [expr {$y_inj + [pad $inject_w $polycont_n]}] 0.26 0.26
 via1 [expr {$x_sense + $inject_sd}] $y_inj 0.26 [expr {max(0.26, $inject_w - 0.4)}]
-rect m2 [expr {$x_sense + $inject_sd - 0.2}] [expr {$y_inj - $pair_bus / 4}] [expr {-$bus_x}] [expr {$y_inj + $pair_bus / 4}]
+rect m2 [expr {$x_sense + $inject_sd - 0.2}] [expr {$y_inj - $pair_bus / 4}] $x_cas [expr {$y_inj + $pair_bus / 4}]
 rect m1 [expr {$x_sense - $inject_rx - 0.115}] [expr {$y_inj - $inject_w / 2.0}] \
     [expr {$x_sense - $inject_sd + 0.115}] [expr {$y_inj + $inject_w / 2.0}]
-rect m1 [expr {$x_sense + $inject_rx - 0.115}] [expr {$y_inj - 0.5}] [expr {-$pair_rx + 0.115}] [expr {$y_inj + 0.5}]
+rect m1 [expr {$x_sense + $inject_rx - 0.115}] [expr {$y_inj - 0.5}] [expr {$x_cas - $cas_rx + 0.115}] [expr {$y_inj + 0.5}]
+
+# level shift from vcg up to vgn, below the sense device
+set y_shift [expr {$y_sd - [ring_y $sense_w $polycont_n] - $ring_gap / 2 - $shift_ry}]
+set y_shift_vgn [expr {$y_shift + $shift_l / 2 + 1.0}]
+set y_shift_vcg [expr {$y_shift - $shift_l / 2 - 1.0}]
+place [device res_high_po_1p41 l $shift_l guard 1 viagr 100] $x_shift $y_shift
+via1 $x_shift $y_shift_vgn 0.26 0.26
+rect m2 [expr {$x_shift - 0.15}] $y_shift_vgn [expr {$x_shift + 0.15}] $y_vgn
+via1 $x_shift $y_shift_vcg 0.26 0.26
+rect m2 $x_shift [expr {$y_shift_vcg - 0.15}] $x_vcg [expr {$y_shift_vcg + 0.15}]
+rect m1 [expr {$x_shift + $shift_rx - 0.115}] [expr {$y_shift - 0.5}] \
+    [expr {$x_cas - $cas_rx + 0.115}] [expr {$y_shift + 0.5}]
 
 # core resistor in series by alternate heads, dummy segment at each end
 place [device res_high_po_5p73 l $res_l nx $res_nx guard 1 viagt 90 viagb 90] $x_r $y_r
@@ -478,9 +537,11 @@ trunk $x_src $y_head [pair_bus_y $last src]
 
 # trunks
 trunk $x_src [pair_bus_y 0 src] [pair_bus_y $last src]
-trunk $x_vgn [expr {$y_c - $c_bus}] [pair_bus_y $last vgn]
+trunk $x_vgn [pair_bus_y 0 vgn] [pair_bus_y $last vgn]
 trunk $x_vss [expr {$y_c + $c_pad}] [pair_bus_y $last vss]
-trunk $x_vbp [lindex $m_gates 0] [pair_bus_y $last vbp]
+trunk $x_vbp [lindex $m_gates 0] [expr {$y_c - $c_bus}]
+trunk $x_vbp_left [lindex $m_gates end] $y_vbp
+trunk $x_vcg $y_shift_vcg [expr {$y_c - $c_bus}]
 trunk $x_vbn [expr {$y_c - $c_bus}] $diode_bus
 trunk $x_sense $y_load $y_sd
 foreach net {pc1 pc2 pc3} x [list $x_pc1 $x_pc2 $x_pc3] {
@@ -490,19 +551,23 @@ foreach net {pc1 pc2 pc3} x [list $x_pc1 $x_pc2 $x_pc3] {
     tap $x [expr {$y_c + $c_bus}]
 }
 for {set r 0} {$r < $pair_rows} {incr r} {
-    foreach net {src vgn vss vbp} x [list $x_src $x_vgn $x_vss $x_vbp] {
+    foreach net {src vgn vss} x [list $x_src $x_vgn $x_vss] {
         tap $x [pair_bus_y $r $net]
     }
 }
-foreach x [list $x_vgn $x_vbp $x_vbn] {
+foreach x [list $x_vcg $x_vbp $x_vbn] {
     tap $x [expr {$y_c - $c_bus}]
 }
+tap $x_vbp_left $y_vbp
+tap $x_vcg $y_shift_vcg
+stack $x_vcg [expr {$y_cas + $cas_pad}] 0.26 0.26
 tap $x_vbn $diode_bus
 tap $x_vss [expr {$y_c + $c_pad}]
 tap $x_vss [expr {$y_c - $c_pad}]
 foreach y $m_gates {
     stack $x_vbp $y 0.26 0.26
 }
+stack $x_vbp_left [lindex $m_gates end] 0.26 0.26
 
 # ports
 pin vdd m2 0 [mirror_bus_y 0 vdd] 1
