@@ -1,5 +1,7 @@
 .subckt heir_biquad_open inp inn outp outn vcm trim2 trim1 trim0 vdd vss
-+ cmfb1_out cmfb1_in cmfb2_out cmfb2_in
++ cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=3.12 node1_trim_w=5.97
+
+* node 1's capacitor cells take the unit sizes above, tuned for a flat q over the trim
 
 xbias vdd vss vbp vbn heir_bias
 xvcm vcm vbn vdd vss heir_vcm
@@ -9,12 +11,12 @@ xg1 inp inn n1p n1n vbp vbn cmfb1_in vdd vss heir_gm
 xg2 outn outp n1p n1n vbp vbn cmfb1_in vdd vss heir_gm
 xgq n1n n1p n1p n1n vbp vbn cmfb1_in vdd vss heir_gm
 xcmfb1 n1p n1n vcm cmfb1_out vbn vdd vss heir_cmfb
-xc1p1 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
-xc1p2 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
-xc1p3 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
-xc1n1 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
-xc1n2 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
-xc1n3 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w=3.12 trim_w=5.97
+xc1p1 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1p2 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1p3 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1n1 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1n2 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1n3 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
 
 * second integrator (node 2): six capacitor cells to node 1's three, so that the
 * trim units keep the 1:2 ratio of the node totals
