@@ -30,14 +30,17 @@ let gm_r = narrow * v(xdut.xcore.xbias.src) / branch
 echo "gm_us = $&gm_us"
 echo "gm_r = $&gm_r"
 
-* volts above vdsat: the wide device, a tail, a fixed load of node 1 and the cmfb pair
-let wide_mv = 1e3 * (v(xdut.xcore.vbp) - v(xdut.xcore.xbias.src) - @m.xdut.xcore.xbias.xm2_0.msky130_fd_pr__nfet_01v8[vdsat])
+* volts above vdsat: the wide device and its cascode, a tail, a fixed load of node 1
+* and the cmfb pair
+let wide_mv = 1e3 * (v(xdut.xcore.xbias.dx) - v(xdut.xcore.xbias.src) - @m.xdut.xcore.xbias.xm2_0.msky130_fd_pr__nfet_01v8[vdsat])
+let cascode_mv = 1e3 * (v(xdut.xcore.vbp) - v(xdut.xcore.xbias.dx) - @m.xdut.xcore.xbias.xcas.msky130_fd_pr__nfet_01v8[vdsat])
 let tail_mv = 1e3 * (v(xdut.xcore.xg1.tail) - @m.xdut.xcore.xg1.xtail1.msky130_fd_pr__nfet_01v8[vdsat])
 let load_mv = 1e3 * (v(vdd) - v(xdut.xcore.n1p) - @m.xdut.xcore.xg1.xfixp1.msky130_fd_pr__pfet_01v8[vdsat])
 let pair_mv = 1e3 * (v(xdut.xcore.xcmfb1.fold) - v(xdut.xcore.xcmfb1.tail) - @m.xdut.xcore.xcmfb1.xsense.msky130_fd_pr__nfet_01v8[vdsat])
 let vcm_v = v(vcm)
 let node1_v = v(xdut.xcore.n1p)
 echo "wide_mv = $&wide_mv"
+echo "cascode_mv = $&cascode_mv"
 echo "tail_mv = $&tail_mv"
 echo "load_mv = $&load_mv"
 echo "pair_mv = $&pair_mv"

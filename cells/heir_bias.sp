@@ -27,10 +27,10 @@ xm2_15 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 
 
 * cascode of the wide device, so that its drain no longer follows the supply through
 * vbp. The gate sits i r above vgn, where r is a res_high_po like the core's, so the
-* wide device keeps 20 to 50 mv above vdsat at 1.62 v; wide, because only its vgs
-* matters. At the slow corners and 1.62 v it falls into triode and the core works
-* as it would without it.
-xshift vcg vgn vss sky130_fd_pr__res_high_po w=1.41 l=6.5
+* wide device keeps 35 to 100 mv above vdsat at 1.62 v; wide, because only its vgs
+* matters. At typical and slow corners and 1.62 v it falls into triode and the core
+* works as it would without it.
+xshift vcg vgn vss sky130_fd_pr__res_high_po w=1.41 l=9
 xcas vbp vcg dx vss sky130_fd_pr__nfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480 ps=480
 
 * core resistor, four equal segments at the widest width to cut the heads'

@@ -1,4 +1,4 @@
-.subckt heir_cap top t2 t1 t0 vdd vss fixed_w=5.83 trim_w=5.83
+.subckt heir_cap top t2 t1 t0 vdd vss fixed_w=5.87 trim_w=5.87
 
 * fixed part; bottom plates on vss keep their substrate capacitance off the node.
 * node 1's cells take a smaller fixed part so that both nodes switch the same

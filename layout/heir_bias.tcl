@@ -19,7 +19,7 @@ set cascode_units(pc3) 4
 set wide_cas_w 240
 set wide_cas_l 1
 set wide_cas_fingers 6
-set shift_l 6.5
+set shift_l 9
 set diode_w 64
 set diode_l 4
 set diode_fingers 2
