@@ -1,11 +1,19 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work started, and a second
-set of cases came later from a reading of the plan and the specification. Each entry gives
-the failing case, its severity, the fix or the reason for none, and the run that covers
-it with its state. Figures come from ``signoff run signoff/heir_biquad.toml`` on the
-schematic (no layout is drawn yet) unless the entry names another run.
+The plan was reviewed against the requirements before design work started, a second set of
+cases came from a reading of the plan and the specification, and a third from the first
+circuit's sweep over 60 combinations of process, passives, temperature and supply. Each
+entry gives the failing case, its severity, the fix or the reason for none, and the run
+that covers it with its state.
+
+The first two sets were run on the schematic of the first circuit, at the corners of the
+time, which are named here by process, passives and temperature (ss_rchigh_hot,
+ff_rclow_cold, ss_rchigh_cold and ff_rclow_hot; the last is the old noise and headroom
+corner). Their figures are those of that circuit. The third set's figures come from
+``signoff run signoff/heir_biquad.toml`` with heir_bias, heir_gm and heir_cmfb simulated
+from the netlists extracted from their layouts and heir_vcm and heir_cap from their
+schematics, unless the entry names another run.
 
 First review of the plan
 ------------------------
@@ -131,3 +139,90 @@ Second set of cases
        band-limited so that the rms does not depend on the step, and compared with the
        noise bench at every corner.
      - Not built yet: the rule stands in signoff/pending with the model.
+
+Third set: the first circuit on the sweep's corners
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and state
+   * - 11
+     - The extremes of fc lie off the planned corners: 7.115 MHz with fast transistors,
+       high passives, 105 C and 1.62 V, and 12.925 MHz with slow transistors, low passives,
+       0 C and 1.98 V.
+     - high
+     - The locked corners are the sweep's worst cases, and fc, fc_mismatch and noise run at
+       both supplies.
+     - fc row: 7.29 MHz at ff_rchigh_hot and 1.62 V to 12.51 MHz at ss_rclow_cold and
+       1.98 V, a ratio of 1.717 with its geometric middle at 9.55 MHz. Met, with 4.1% and
+       3.9% to the edges.
+   * - 12
+     - fc leaves the window over mismatch, with sigma(fc) of 1.2%.
+     - high
+     - Core resistor in four 5.73 um segments; narrow and wide devices of four and
+       sixteen copies of the input unit; mirrors grown with them.
+     - fc_mismatch row, 16 samples: 7.23 to 12.67 MHz, met with 3.2% and 2.5% to the
+       edges. sigma(fc) is 0.60 and 0.62% at tt (1.62 and 1.98 V), 0.53 and 0.55% at
+       ff_rchigh_hot and 0.61 and 0.65% at ss_rclow_cold (``signoff sim ... ac --samples
+       16``). With 64 samples the narrow unit's gm has a sigma of 0.49% (headroom bench,
+       schematic), so the 16-sample figures sit near the 0.5% target and a few of them
+       above it.
+   * - 13
+     - fc moves 1.9 to 2.6% from 1.62 to 1.98 V, because the wide bias device's drain is
+       vbp.
+     - high
+     - The wide device is cascoded, its cascode's gate held i r above vgn.
+     - supply bench (supply_term_pct, printed by the stretch row supply_term): 0.56% at
+       tt, 0.62% at ff_rchigh_hot, 0.44% at ff_rchigh_cold, 1.22% at ss_rclow_cold and
+       4.81% at ss_rclow_hot. The 0.5% target is missed at four corners. The attempts and
+       their causes are in doc/failures.rst.
+   * - 14
+     - Both common-mode loops keep a DC gain of 1.5 at ss_rclow_hot, where heir_vcm's
+       triode tail replica puts vcm 0.12 V too high.
+     - high
+     - Saturated tail replica at the tail's density with a res_high_po level; wider error
+       pair, fold diode at a quarter unit current and a mirror of seven units.
+     - cmfb_gain row: 13.6 (node 1) and 19.1 (node 2) at ss_rclow_hot, 35 to 266
+       elsewhere. Met. Phase margin 79.7 degrees or more.
+   * - 15
+     - Freeing the loads' headroom spends the noise margin (190.5 uV at ss_rclow_hot and
+       1.98 V).
+     - high
+     - The tails were widened (half the density), not the loads; each change was run on
+       the noise row.
+     - noise row: 192.8 uV at ss_rclow_hot and 1.98 V, met with 3.6% to spare. HD3 at
+       ff_rchigh_cold is -42.08 dBc against -42.0 before.
+   * - 16
+     - The trim moves Q from 0.669 at code 000 to 0.760 at code 111.
+     - medium
+     - Node 1 has three capacitor cells and node 2 six, node 1's with a smaller fixed part
+       and 5% larger trim units, so both switch the same fraction of their totals.
+     - q_trim row: 0.705 to 0.706 at tt over the eight codes. Met. At ff_rchigh_hot Q runs
+       from 0.692 at 000 to 0.681 at 111 (trim bench).
+   * - 17
+     - A schematic patch does not reach a drawn cell.
+     - high
+     - The resistor fault patches cells/heir_bias.sp and layout/heir_bias.tcl and rebuilds
+       the GDS; the layout fault patches layout/heir_gm.tcl and rebuilds it.
+     - faults check of both configurations: the resistor fault gives 112 to 265 uA and
+       fails iref; the layout fault fails lvs of heir_core. Met.
+   * - 18
+     - A core that never starts passes the start-up rows, and iref has no mismatch samples.
+     - medium
+     - The start-up bench holds its final current against the same sample's operating point
+       with the core forced on and fails beyond 5%; iref_mismatch draws 16 samples.
+     - startup and iref rows: final currents within 0.02% of the forced-on point at every
+       corner, 22.0 to 22.9 uA over 16 samples. Met.
+   * - 19
+     - The start-up meter conducts backwards while the supply ramps.
+     - low
+     - The meter's drain follows the supply at 0.6 vdd.
+     - startup bench record: the meter reads under 0.2 uA of reverse current at any
+       instant of the ramp. Met.
+

@@ -125,8 +125,7 @@ With the saturated replica the tails first kept only 70 to 90 mV above Vdsat, an
 double-injection probe read T(0) near -51 on node 2's loop at tt, the coupling through G2's
 and G3's tails described above. The tails, the vbn diode and every vbn mirror moved to half
 the density (the tail unit from W=32 to W=64 at L=4), which lowers Vdsat by about a quarter
-for the same tail voltage. T(0) of node 2 is positive at every corner and at the 60
-crossing corners listed in doc/crossings.rst.
+for the same tail voltage. T(0) of node 2 is positive at every corner.
 
 Phase margin of 60 degrees with long controlled loads
 -----------------------------------------------------
@@ -143,5 +142,69 @@ Giving node 1 three capacitor cells with a smaller fixed part, against six on no
 both nodes switch the same fraction of their capacitance, and Q no longer moved with the code
 (0.694 to 0.695 at tt, against 0.669 to 0.760 before). It sat below 0.707, because the node
 conductance lowers Q below the square root of the capacitance ratio. Node 1's trim units
-are now 3.6% larger (6.23 um against 6.12 um) and its fixed units 4.0 um square, which gives
-0.706 at every code at tt.
+are now about 5% larger than node 2's and its fixed units smaller, both set as parameters
+of the top level, which gives 0.705 to 0.706 over the eight codes at tt with the drawn
+cells extracted.
+
+Corner frequency moving with the supply
+---------------------------------------
+
+The plan's target is a change of at most 0.5% in fc from 1.62 to 1.98 V at every corner.
+The first circuit moved 1.9 to 2.6%, and the supply bench (supply_term_pct) still prints
+more than 0.5% at four of the five corners. The attempts, each run with the supply bench at
+the five corners:
+
+1. The wide device's drain was held by an ideal cascode, as a diagnosis only. The term fell
+   to 0.40 to 0.64% at four corners, which is what the filter itself contributes, and
+   stayed at 3.4% at ss_rclow_hot. The core carried the rest.
+2. heir_vcm's saturated tail replica, made for headroom, cut ss_rclow_hot from 8.1% to 4.4%.
+   A replica current source of L=8 for a stiffer tail voltage raised the tail voltage by
+   80 mV, put the loads into triode at ss_rclow_hot and was taken back.
+3. The wide device now has an NMOS cascode whose gate sits i r above vgn. The term is 0.56%
+   at tt, 0.62% at ff_rchigh_hot, 0.44% at ff_rchigh_cold, 1.22% at ss_rclow_cold and
+   4.81% at ss_rclow_hot (extracted core). At 1.62 V the slow corners leave too little
+   room under vbp (0.29 to 0.36 V) for the wide device and a cascode, so the cascode falls
+   into triode there, and ss_rclow_hot's term is the filter's own, with the loads 0.13 V
+   above Vdsat at 1.62 V.
+
+Both corners that bound the window (ff_rchigh_hot at 1.62 V and ss_rclow_cold at 1.98 V)
+are at their own worst supply, so the term is part of the fc and fc_mismatch rows, which are
+met. The supply_term row is a stretch row of the project and gates nothing.
+
+CMFB phase margin of 55.8 degrees once heir_cmfb was extracted
+----------------------------------------------------------------
+
+With heir_cmfb simulated from its layout, node 1's loop fell from 63 to 55.8 degrees at
+ss_rclow_cold. The error pair's gate (W=8 L=2) was larger than the MIM shunts (5 by
+5 um), so the sense network made a pole near 0.8 MHz and a zero near 1.6 MHz, which by
+hand costs about 11 degrees at the crossover; the extracted wiring on foldgate and vcmfb
+lowered the non-dominant poles further. The
+shunts are now 10 by 10 um and the fold diodes and mirror W=2 L=1 instead of W=4 L=2. The
+margin is 79.7 degrees or more at every corner. The larger shunts add capacitance on the
+integrating nodes, and the MIM of heir_cap was re-centred for it.
+
+CMFB mirror of six units that the layout cannot draw
+----------------------------------------------------
+
+The fold diode's mirror went to six units in the schematic, but the layout script draws the
+mirror, foldgate and foldrefgate as one multi-finger device whose neighbouring fingers share
+drains, and six mirror fingers beside two and two diode fingers leave a shared drain between
+two nets. The mirror is seven units, which gives a DC gain of 13.6 at ss_rclow_hot against
+12.9 with six.
+
+Distributed sense resistors
+---------------------------
+
+Drawn as 50 segments of 40 um, each 2 MOhm sense resistor carries its substrate capacitance
+along its length, where the schematic model puts half at each end. At 10 MHz each side then
+shows about 1.5 uS of loss on the integrating node instead of 0.15 uS, which lowered fc by
+about 1.4% and Q by 0.008 at tt when heir_cmfb was first extracted. The MIM was re-centred
+and node 1's parameters retuned on the extracted cells.
+
+HD3 at ff_rchigh_cold after the cascode
+---------------------------------------
+
+With the first cascode bias the wide device sat close to triode at 1.62 V, and the
+reference current at ff_rchigh_cold fell by 3.5%. With the drawn cells extracted, HD3
+there was -41.9 dBc, against -42.3 dBc on the schematic before these changes. The cascode's gate was raised (the level resistor from 6.5 to 9 um), which gives
+the wide device 35 to 100 mV above Vdsat at 1.62 V and HD3 of -42.08 dBc.
