@@ -167,7 +167,7 @@ Third set: the first circuit on the sweep's corners
      - high
      - Core resistor in four 5.73 um segments; narrow and wide devices of four and
        sixteen copies of the input unit; mirrors grown with them.
-     - fc_mismatch row, 16 samples: 7.23 to 12.67 MHz, met with 3.2% and 2.5% to the
+     - fc_mismatch row, 16 samples: 7.23 to 12.67 MHz, met with 3.2% and 2.6% to the
        edges. sigma(fc) is 0.60 and 0.62% at tt (1.62 and 1.98 V), 0.53 and 0.55% at
        ff_rchigh_hot and 0.61 and 0.65% at ss_rclow_cold (``signoff sim ... ac --samples
        16``). With 64 samples the narrow unit's gm has a sigma of 0.49% (headroom bench,

@@ -5,15 +5,14 @@ SKY130, the anti-alias filter ahead of a processor's supply-droop monitor ADC. A
 self-biased beta multiplier holds the transconductance of every gm cell to a fixed multiple
 of 1/R from one res_high_po resistor, so the corner frequency follows the product of that
 resistor and the MIM capacitance instead of mobility and threshold. A 3-bit capacitor trim
-on static pins switches about 10% of the node capacitance a step near mid-scale, which
-moves the corner by about 11% a step.
+on static pins switches about 10% of each node's capacitance a step near mid-scale.
 
 ```
               node 1 (C1)                      node 2 (C2 = out)
  inp/inn --[G1]--+--------------[G3]---------------+----+-- outp/outn
                  |  [GQ] damping, node 1 to itself  |    |
                  +<-------------[G2]----------------+    +-- next stage
-              [CMFB1]  [cap x2]                 [CMFB2] [cap x6]
+              [CMFB1]  [cap x3]                 [CMFB2] [cap x6]
                  |                                  |
              heir_bias (beta multiplier, R) --vbp/vbn--> every cell
              heir_vcm  (replica of tail and input) --vcm--> CMFBs, driver
@@ -21,33 +20,56 @@ moves the corner by about 11% a step.
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, no extracted layout
-yet) in one `signoff run signoff/heir_biquad.toml`, which simulates the five corners of the
-specification and 16 fixed-seed mismatch samples at tt. The bench column names the deck
-in benches/ that made the figure. The whole circuit, bias core included, runs as
-transistors in every bench.
+The figures come from `signoff run signoff/heir_biquad.toml`, as CI runs it, with the
+drawn core (heir_bias, heir_gm and heir_cmfb) simulated from the netlists that Magic
+extracts from its layouts and heir_vcm and heir_cap from their schematics. That run covers
+the five locked corners, fc and noise at both 1.62 and 1.98 V, and 16 fixed-seed mismatch
+samples where a row asks for them. The margin is taken at the worst figure.
 
-| Row | Limit | Bench | tt | Worst corner |
+| Row | Limit | Bench | tt | Worst, where | Margin |
+|---|---|---|---|---|---|
+| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.53 (1.62 V), 9.58 (1.98 V) MHz | 7.29 MHz, ff_rchigh_hot 1.62 V; 12.51 MHz, ss_rclow_cold 1.98 V | 4.1%, 3.9% |
+| Corner frequency over mismatch | 7 to 13 MHz | ac | 9.44 to 9.70 MHz | 7.23 MHz, ff_rchigh_hot; 12.67 MHz, ss_rclow_cold | 3.2%, 2.6% |
+| Drift, 0 to 105 C | at most 10% (stretch 5%) | drift | 6.82% | | 3.2 points |
+| Output noise, 1 kHz to 20 MHz | at most 200 uV (stretch 150) | noise | 161 uV | 192.8 uV, ss_rclow_hot 1.98 V | 3.6% |
+| HD3, 1 MHz, 200 mVpp | at most -40 dBc | tone | -49.0 dBc | -42.1 dBc, ff_rchigh_cold | 2.1 dB |
+| Gain at 1 MHz from power-up | within 0.5 dB (tt), 1 dB | tone | -0.09 dB | -0.21 dB, ss_rclow_hot | 0.41 dB, 0.79 dB |
+| Supply power | at most 1.2 mW | tone | 0.93 mW | | 23% |
+| CMFB phase margin | at least 55 degrees | cmfb | 83.4 degrees | 79.7 degrees, ss_rclow_cold | 24.7 degrees |
+| Bias core loop gain | below 1 | biasloop | 0.637 | 0.651, ss_rclow_cold; 0.639 over mismatch | 35% |
+| Bias settling after 1.62 V | at most 2 us | startup | 0 us | 0 us at every corner and sample | 2 us |
+| Model corner frequency | within 3% | model | not built | | |
+| Q, trim 100 (project) | 0.69 to 0.73 | ac | 0.705 | | 0.015 |
+| Q at every trim code (project) | 0.69 to 0.73 | trim | 0.705 to 0.706 | | 0.015 |
+| CMFB DC loop gain (project) | at least 10 | cmfb | 44 and 219 | 13.6, ss_rclow_hot node 1 | 36% |
+| Reference current (project) | 14 to 41 uA | startup | 22.3 uA | 16.4 uA, ff_rchigh_cold; 37.0 uA, ss_rclow_hot | 17%, 10% |
+| Reference current over mismatch (project) | 14 to 41 uA | startup | 22.0 to 22.9 uA | | 44% |
+| Trim reach, code 111 (project) | at least 10 MHz at ff_rchigh_hot | trim | | 10.12 MHz | 1.2% |
+| Trim reach, code 000 (project) | at most 10 MHz at ss_rclow_cold | trim | | 9.19 MHz | 8.1% |
+| Largest trim step (project) | at most 15% | trim | 12.2% | | 2.8 points |
+| Supply term (project, stretch) | at most 0.5% | supply | 0.56% | 4.81%, ss_rclow_hot | missed at four corners |
+
+The drift, the noise and the supply term miss their stretch rows, which gate nothing. The
+supply term's attempts are in doc/failures.rst. sigma(fc) over the 16 samples is 0.60%
+at tt, 0.53% at ff_rchigh_hot and 0.61% at ss_rclow_cold at 1.62 V. The real-number model
+and the datasheet are not built yet and stand in signoff/pending, which CI prints.
+
+The drawn core is judged on its own in `signoff run signoff/heir_core.toml`, which passes
+DRC in KLayout's deck and Magic's full rules, LVS, and one row on each cell:
+
+| Cell | Row | Worst, where | Area | Wiring capacitance |
 |---|---|---|---|---|
-| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.62 MHz | 7.20 MHz at ss_rchigh_hot, 12.68 MHz at ff_rclow_cold |
-| Corner frequency over mismatch | 7 to 13 MHz | ac | 9.28 to 9.79 MHz | |
-| Drift, 0 to 105 C | at most 10% (stretch 5%) | drift | 8.46% | |
-| Output noise, 1 kHz to 20 MHz | at most 200 uV (stretch 150) | noise | 160 uV | 187 uV at ff_rclow_hot |
-| HD3, 1 MHz, 200 mVpp | at most -40 dBc | tone | -49.5 dBc | -43.1 dBc at ss_rchigh_cold |
-| Gain at 1 MHz from power-up | within 0.5 dB (tt), 1 dB | tone | -0.08 dB | -0.23 dB at ff_rclow_hot |
-| Supply power | at most 1.2 mW | tone | 0.71 mW | |
-| CMFB phase margin | at least 55 degrees | cmfb | 76 degrees | 75 degrees at ff_rclow_cold |
-| Bias core loop gain | below 1 | biasloop | 0.63 | 0.66 at ff_rclow_hot |
-| Bias settling after 1.62 V | at most 2 us | startup | 0 us | 0 us at every corner and sample |
-| Q, trim 100 (project row) | 0.69 to 0.73 | ac | 0.707 | |
-| Reference current (project row) | 14 to 41 uA | startup | 22.9 uA | 17.3 at ss_rchigh_cold, 36.0 at ff_rclow_hot |
-| Model corner frequency | within 3% | model | not built | |
+| heir_bias | reference current 14 to 41 uA | 16.4 uA, ff_rchigh_cold | 8191 um2 | 1176 fF |
+| heir_gm | gm of the cell times the core resistor, 0.72 to 0.90 | 0.749, ss_rclow_hot | 1713 um2 | 178 fF |
+| heir_cmfb | phase margin round one heir_gm, at least 55 degrees | 83.1 degrees, ss_rclow_cold | 6741 um2 | 325 fF |
 
-The drift and the noise miss their stretch rows. Two planted faults in tests/faults/ (the
-core resistor on the narrow device, and the integrator capacitors swapped) each turn a
-passing row into a failing one in the same run. The rows that are not met yet, and the
-parts not built yet (the real-number model, the drawn core with its layout fault, and the
-datasheet), are listed in signoff/pending, which CI prints.
+The crossings of the specification's ranges (process tt, ss, ff, sf and fs against low,
+typical and high passives, at 0 and 105 C and both supplies) are run outside CI with
+`make crossings` and recorded in doc/crossings.rst.
+
+![heir_bias](doc/heir_bias_layout.png)
+![heir_gm](doc/heir_gm_layout.png)
+![heir_cmfb](doc/heir_cmfb_layout.png)
 
 ## Design
 
@@ -57,11 +79,11 @@ cells/heir_biquad.sp wires them.
 
 | Cell | Contents |
 |---|---|
-| heir_bias | 1:4 beta multiplier (W=15 L=4 units, R of 4.1 kOhm), cascoded PMOS mirrors, current-injection start-up, vbp and vbn |
-| heir_gm | NMOS input pair (a copy of the narrow bias device), L=4 tail, PMOS loads split into a fixed part on vbp and a controlled part on vcmfb |
-| heir_cmfb | 2 MOhm resistive sense with MIM shunts, NMOS error pair with a folded output into the vcmfb diode |
-| heir_cap | one side's MIM (5 fixed and 7 trim units of 79 fF) with binary trim switches and their inverters |
-| heir_vcm | vcm from a replica of the input device over a triode tail replica |
+| heir_bias | 1:4 beta multiplier of four narrow and sixteen wide units (W=15 L=4, each a copy of one input device), R of four 5.73 um res_high_po segments (about 1 kOhm), an NMOS cascode on the wide device biased from a res_high_po level, cascoded PMOS mirrors, current-injection start-up, vbp and vbn |
+| heir_gm | NMOS input pair split in halves for an A B B A row, L=4 tail, PMOS loads split into a fixed part on vbp and a controlled part on vcmfb |
+| heir_cmfb | 2 MOhm resistive sense with MIM shunts, NMOS error pair into a folded NMOS diode, a mirror of seven units into the vcmfb diode |
+| heir_cap | one side's MIM (fixed units and seven binary trim units) with trim switches and their inverters; node 1's cells take their own unit sizes |
+| heir_vcm | vcm from a replica of the input device over a saturated tail replica and a res_high_po level |
 
 | Port | Direction | Description |
 |---|---|---|
@@ -71,10 +93,14 @@ cells/heir_biquad.sp wires them.
 | trim2, trim1, trim0 | input | static capacitor trim, 100 is mid-scale, a higher code raises the corner |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+The layouts are Magic Tcl scripts in layout/, which place the kit's device generators and
+wire them by hand, with every size a variable at the top. `make gds` builds them into
+build/gds/. doc/plot_layout.py draws the pictures above with KLayout's Python module.
+
 ## Use
 
-Set-up and the main job (Python packages, then the configuration check and one bench at
-one corner):
+Set-up and the main job (Python packages, then the layouts, the configuration check and one
+bench at one corner):
 
     make setup build sim BENCH=tone CORNER=tt
 
@@ -82,14 +108,21 @@ Tests (measurement tests, then `signoff run` on every configuration in signoff/)
 
     make test
 
-`make trim` prints the corner frequency at all eight trim codes at tt.
+`make trim` prints the corner frequency and Q at all eight trim codes at tt, `make headroom`
+prints gm R of the core and the headroom of its tightest devices from the schematic, and
+`make crossings NETLIST=extracted` (or `schematic`) runs the crossing corners and writes
+doc/crossings/.
 
 ## Tools
 
-The project needs ngspice, Python 3 with NumPy and pytest, and `signoff`, the sign-off
-command installed on the design machines, which holds every figure to the locked rows in
-signoff/heir_biquad.limits.toml. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
+The project needs ngspice, Magic, Python 3 with NumPy and pytest, the SKY130 kit under
+$PDK_ROOT, and `signoff`, the sign-off command installed on the design machines, which
+holds every figure to the locked rows in signoff/heir_biquad.limits.toml and
+signoff/heir_core.limits.toml and runs DRC, LVS and extraction with KLayout, Magic and
+Netgen. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+means that every failure is listed in signoff/pending. KLayout's Python module draws the
+layout pictures and is not needed by the tests.
 
-Design notes are in doc/design_review.rst (the review of the plan and its runs) and
-doc/failures.rst (each design failure met so far, with its cause and fix).
+Design notes are in doc/design_review.rst (the review of the plan and its runs),
+doc/failures.rst (each design failure met so far, with its cause and fix) and
+doc/crossings.rst (the crossing corners).
