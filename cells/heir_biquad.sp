@@ -1,5 +1,5 @@
 .subckt heir_biquad_open inp inn outp outn vcm trim2 trim1 trim0 vdd vss
-+ cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=3.14 node1_trim_w=6.01
++ cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=3.02 node1_trim_w=6.12
 
 * node 1's capacitor cells take the unit sizes above, tuned for a flat q over the trim
 

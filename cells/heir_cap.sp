@@ -1,4 +1,4 @@
-.subckt heir_cap top t2 t1 t0 vdd vss fixed_w=5.87 trim_w=5.87
+.subckt heir_cap top t2 t1 t0 vdd vss fixed_w=5.80 trim_w=5.97
 
 * fixed part; bottom plates on vss keep their substrate capacitance off the node.
 * node 1's cells take a smaller fixed part so that both nodes switch the same
@@ -9,7 +9,7 @@ xfix3 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 xfix4 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 xfix5 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 
-* trim units of 72 ff at the default width, binary weighted, about 10% of a node
+* trim units of 75 ff at the default width, binary weighted, about 10% of a node
 * at mid-scale a step; a unit is in while its bit is low, so a higher code raises
 * the corner. node 1's units are 5% larger, because its losses pull q below the
 * square root of the capacitance ratio and the ratio must hold at every code.
