@@ -23,35 +23,37 @@ on static pins switches about 10% of each node's capacitance a step near mid-sca
 The figures come from `signoff run signoff/heir_biquad.toml`, as CI runs it, with the
 drawn core (heir_bias, heir_gm and heir_cmfb) simulated from the netlists that Magic
 extracts from its layouts and heir_vcm and heir_cap from their schematics. That run covers
-the five locked corners, fc and noise at both 1.62 and 1.98 V, and 16 fixed-seed mismatch
-samples where a row asks for them. The margin is taken at the worst figure.
+the five locked corners and two crossing corners that bound fc (ss_rchigh_hot and
+sf_rclow_cold), fc and noise at both 1.62 and 1.98 V, and 16 fixed-seed mismatch samples
+where a row asks for them. The margin is taken at the worst figure.
 
 | Row | Limit | Bench | tt | Worst, where | Margin |
 |---|---|---|---|---|---|
-| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.53 (1.62 V), 9.58 (1.98 V) MHz | 7.29 MHz, ff_rchigh_hot 1.62 V; 12.51 MHz, ss_rclow_cold 1.98 V | 4.1%, 3.9% |
-| Corner frequency over mismatch | 7 to 13 MHz | ac | 9.44 to 9.70 MHz | 7.23 MHz, ff_rchigh_hot; 12.67 MHz, ss_rclow_cold | 3.2%, 2.6% |
+| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.54 (1.62 V), 9.59 (1.98 V) MHz | 7.21 MHz, ss_rchigh_hot 1.62 V; 12.67 MHz, sf_rclow_cold 1.98 V | 3.0%, 2.6% |
+| Corner frequency over mismatch | 7 to 13 MHz | ac | 9.45 to 9.72 MHz | 7.24 MHz, ff_rchigh_hot; 12.69 MHz, ss_rclow_cold | 3.4%, 2.4% |
 | Drift, 0 to 105 C | at most 10% (stretch 5%) | drift | 6.82% | | 3.2 points |
-| Output noise, 1 kHz to 20 MHz | at most 200 uV (stretch 150) | noise | 161 uV | 192.8 uV, ss_rclow_hot 1.98 V | 3.6% |
+| Output noise, 1 kHz to 20 MHz | at most 200 uV (stretch 150) | noise | 161 uV | 193.0 uV, ss_rclow_hot 1.98 V | 3.5% |
 | HD3, 1 MHz, 200 mVpp | at most -40 dBc | tone | -49.0 dBc | -42.1 dBc, ff_rchigh_cold | 2.1 dB |
 | Gain at 1 MHz from power-up | within 0.5 dB (tt), 1 dB | tone | -0.09 dB | -0.21 dB, ss_rclow_hot | 0.41 dB, 0.79 dB |
 | Supply power | at most 1.2 mW | tone | 0.93 mW | | 23% |
-| CMFB phase margin | at least 55 degrees | cmfb | 83.4 degrees | 79.7 degrees, ss_rclow_cold | 24.7 degrees |
+| CMFB phase margin | at least 55 degrees | cmfb | 83.4 degrees | 78.7 degrees, sf_rclow_cold | 23.7 degrees |
 | Bias core loop gain | below 1 | biasloop | 0.637 | 0.651, ss_rclow_cold; 0.639 over mismatch | 35% |
 | Bias settling after 1.62 V | at most 2 us | startup | 0 us | 0 us at every corner and sample | 2 us |
 | Model corner frequency | within 3% | model | not built | | |
-| Q, trim 100 (project) | 0.69 to 0.73 | ac | 0.705 | | 0.015 |
-| Q at every trim code (project) | 0.69 to 0.73 | trim | 0.705 to 0.706 | | 0.015 |
+| Q, trim 100 (project) | 0.69 to 0.73 | ac | 0.706 | | 0.016 |
+| Q at every trim code (project) | 0.69 to 0.73 | trim | 0.705 to 0.707 | | 0.015 |
 | CMFB DC loop gain (project) | at least 10 | cmfb | 44 and 219 | 13.6, ss_rclow_hot node 1 | 36% |
 | Reference current (project) | 14 to 41 uA | startup | 22.3 uA | 16.4 uA, ff_rchigh_cold; 37.0 uA, ss_rclow_hot | 17%, 10% |
 | Reference current over mismatch (project) | 14 to 41 uA | startup | 22.0 to 22.9 uA | | 44% |
-| Trim reach, code 111 (project) | at least 10 MHz at ff_rchigh_hot | trim | | 10.12 MHz | 1.2% |
-| Trim reach, code 000 (project) | at most 10 MHz at ss_rclow_cold | trim | | 9.19 MHz | 8.1% |
-| Largest trim step (project) | at most 15% | trim | 12.2% | | 2.8 points |
-| Supply term (project, stretch) | at most 0.5% | supply | 0.56% | 4.81%, ss_rclow_hot | missed at four corners |
+| Trim reach, code 111 (project) | at least 10 MHz at the two lowest corners | trim | | 10.14 MHz, ss_rchigh_hot | 1.4% |
+| Trim reach, code 000 (project) | at most 10 MHz at the two highest corners | trim | | 9.20 MHz, sf_rclow_cold | 8.0% |
+| Largest trim step (project) | at most 15% | trim | 12.9% | | 2.1 points |
+| Supply term (project, stretch) | at most 0.5% | supply | 0.57% | 4.81%, ss_rclow_hot | missed at six corners |
 
 The drift, the noise and the supply term miss their stretch rows, which gate nothing. The
 supply term's attempts are in doc/failures.rst. sigma(fc) over the 16 samples is 0.60%
-at tt, 0.53% at ff_rchigh_hot and 0.61% at ss_rclow_cold at 1.62 V. The real-number model
+at tt, 0.53% at ff_rchigh_hot and 0.61% at ss_rclow_cold at 1.62 V (`signoff sim
+signoff/heir_biquad.toml ac --samples 16`). The real-number model
 and the datasheet are not built yet and stand in signoff/pending, which CI prints.
 
 The drawn core is judged on its own in `signoff run signoff/heir_core.toml`, which passes
