@@ -159,17 +159,20 @@ Third set: the first circuit on the sweep's corners
      - high
      - The locked corners are the sweep's worst cases, and fc, fc_mismatch and noise run at
        both supplies.
-     - fc row: 7.29 MHz at ff_rchigh_hot and 1.62 V to 12.51 MHz at ss_rclow_cold and
-       1.98 V, a ratio of 1.717 with its geometric middle at 9.55 MHz. Met, with 4.1% and
-       3.9% to the edges.
+     - fc row: 7.30 MHz at ff_rchigh_hot and 1.62 V to 12.53 MHz at ss_rclow_cold and
+       1.98 V on the five locked corners, a ratio of 1.717. The crossing runs
+       (doc/crossings.rst) found this design's extremes at ss_rchigh_hot (7.21 MHz) and
+       sf_rclow_cold (12.67 MHz), a ratio of 1.757 with its geometric middle at
+       9.56 MHz; both corners were added to the filter configuration. Met, with 3.0% and
+       2.6% to the edges.
    * - 12
      - fc leaves the window over mismatch, with sigma(fc) of 1.2%.
      - high
      - Core resistor in four 5.73 um segments; narrow and wide devices of four and
        sixteen copies of the input unit; mirrors grown with them.
-     - fc_mismatch row, 16 samples: 7.23 to 12.67 MHz, met with 3.2% and 2.6% to the
+     - fc_mismatch row, 16 samples: 7.24 to 12.69 MHz, met with 3.4% and 2.4% to the
        edges. sigma(fc) is 0.60 and 0.62% at tt (1.62 and 1.98 V), 0.53 and 0.55% at
-       ff_rchigh_hot and 0.61 and 0.65% at ss_rclow_cold (``signoff sim ... ac --samples
+       ff_rchigh_hot and 0.61 and 0.64% at ss_rclow_cold (``signoff sim ... ac --samples
        16``). With 64 samples the narrow unit's gm has a sigma of 0.49% (headroom bench,
        schematic), so the 16-sample figures sit near the 0.5% target and a few of them
        above it.
@@ -178,9 +181,10 @@ Third set: the first circuit on the sweep's corners
        vbp.
      - high
      - The wide device is cascoded, its cascode's gate held i r above vgn.
-     - supply bench (supply_term_pct, printed by the stretch row supply_term): 0.56% at
-       tt, 0.62% at ff_rchigh_hot, 0.44% at ff_rchigh_cold, 1.22% at ss_rclow_cold and
-       4.81% at ss_rclow_hot. The 0.5% target is missed at four corners. The attempts and
+     - supply bench (supply_term_pct, printed by the stretch row supply_term): 0.57% at
+       tt, 0.62% at ff_rchigh_hot, 0.45% at ff_rchigh_cold, 1.23% at ss_rclow_cold,
+       4.81% at ss_rclow_hot, 0.72% at ss_rchigh_hot and 1.56% at sf_rclow_cold. The 0.5%
+       target is missed at six of the seven corners. The attempts and
        their causes are in doc/failures.rst.
    * - 14
      - Both common-mode loops keep a DC gain of 1.5 at ss_rclow_hot, where heir_vcm's
@@ -188,23 +192,23 @@ Third set: the first circuit on the sweep's corners
      - high
      - Saturated tail replica at the tail's density with a res_high_po level; wider error
        pair, fold diode at a quarter unit current and a mirror of seven units.
-     - cmfb_gain row: 13.6 (node 1) and 19.1 (node 2) at ss_rclow_hot, 35 to 266
-       elsewhere. Met. Phase margin 79.7 degrees or more.
+     - cmfb_gain row: 13.6 (node 1) and 19.1 (node 2) at ss_rclow_hot, 32 to 292
+       elsewhere. Met. Phase margin 78.7 degrees or more.
    * - 15
      - Freeing the loads' headroom spends the noise margin (190.5 uV at ss_rclow_hot and
        1.98 V).
      - high
      - The tails were widened (half the density), not the loads; each change was run on
        the noise row.
-     - noise row: 192.8 uV at ss_rclow_hot and 1.98 V, met with 3.6% to spare. HD3 at
-       ff_rchigh_cold is -42.08 dBc against -42.0 before.
+     - noise row: 193.0 uV at ss_rclow_hot and 1.98 V, met with 3.5% to spare. HD3 at
+       ff_rchigh_cold is -42.09 dBc against -42.0 before.
    * - 16
      - The trim moves Q from 0.669 at code 000 to 0.760 at code 111.
      - medium
      - Node 1 has three capacitor cells and node 2 six, node 1's with a smaller fixed part
        and 5% larger trim units, so both switch the same fraction of their totals.
-     - q_trim row: 0.705 to 0.706 at tt over the eight codes. Met. At ff_rchigh_hot Q runs
-       from 0.692 at 000 to 0.681 at 111 (trim bench).
+     - q_trim row: 0.7067 at 000 to 0.7055 at 111 at tt. Met. At ff_rchigh_hot Q runs
+       from 0.693 at 000 to 0.681 at 111 (trim bench).
    * - 17
      - A schematic patch does not reach a drawn cell.
      - high

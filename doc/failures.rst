@@ -160,14 +160,15 @@ the five corners:
 2. heir_vcm's saturated tail replica, made for headroom, cut ss_rclow_hot from 8.1% to 4.4%.
    A replica current source of L=8 for a stiffer tail voltage raised the tail voltage by
    80 mV, put the loads into triode at ss_rclow_hot and was taken back.
-3. The wide device now has an NMOS cascode whose gate sits i r above vgn. The term is 0.56%
-   at tt, 0.62% at ff_rchigh_hot, 0.44% at ff_rchigh_cold, 1.22% at ss_rclow_cold and
-   4.81% at ss_rclow_hot (extracted core). At 1.62 V the slow corners leave too little
+3. The wide device now has an NMOS cascode whose gate sits i r above vgn. The term is 0.57%
+   at tt, 0.62% at ff_rchigh_hot, 0.45% at ff_rchigh_cold, 1.23% at ss_rclow_cold and
+   4.81% at ss_rclow_hot (extracted core), and 0.72% and 1.56% at the crossing corners
+   ss_rchigh_hot and sf_rclow_cold. At 1.62 V the slow corners leave too little
    room under vbp (0.29 to 0.36 V) for the wide device and a cascode, so the cascode falls
    into triode there, and ss_rclow_hot's term is the filter's own, with the loads 0.13 V
    above Vdsat at 1.62 V.
 
-Both corners that bound the window (ff_rchigh_hot at 1.62 V and ss_rclow_cold at 1.98 V)
+The corners that bound the window (ss_rchigh_hot at 1.62 V and sf_rclow_cold at 1.98 V)
 are at their own worst supply, so the term is part of the fc and fc_mismatch rows, which are
 met. The supply_term row is a stretch row of the project and gates nothing.
 
@@ -207,4 +208,14 @@ HD3 at ff_rchigh_cold after the cascode
 With the first cascode bias the wide device sat close to triode at 1.62 V, and the
 reference current at ff_rchigh_cold fell by 3.5%. With the drawn cells extracted, HD3
 there was -41.9 dBc, against -42.3 dBc on the schematic before these changes. The cascode's gate was raised (the level resistor from 6.5 to 9 um), which gives
-the wide device 35 to 100 mV above Vdsat at 1.62 V and HD3 of -42.08 dBc.
+the wide device 35 to 100 mV above Vdsat at 1.62 V and HD3 of -42.09 dBc.
+
+Trim reach short at a crossing corner
+-------------------------------------
+
+The crossing runs put the lowest corner frequency at ss_rchigh_hot (7.21 MHz), below the
+locked ff_rchigh_hot (7.30 MHz). There code 111 gave only 9.89 MHz. The trim units of both
+nodes grew by about 3.5% in area and the fixed parts shrank by as much as the units that are
+in at code 100, so fc at mid-scale stayed put. Code 111 now gives 10.14 MHz at ss_rchigh_hot
+and the largest step is 12.9%. ss_rchigh_hot and sf_rclow_cold are corners of the filter
+configuration, and the reach rows hold at both the locked and the crossing corners.
