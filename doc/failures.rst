@@ -214,7 +214,8 @@ Trim reach short at a crossing corner
 -------------------------------------
 
 The crossing runs put the lowest corner frequency at ss_rchigh_hot (7.21 MHz), below the
-locked ff_rchigh_hot (7.30 MHz). There code 111 gave only 9.89 MHz. The trim units of both
+locked ff_rchigh_hot (7.30 MHz). With the trim's reach at tt (1.374 from code 100 to
+111), code 111 there would have given about 9.9 MHz; this was worked out, not simulated. The trim units of both
 nodes grew by about 3.5% in area and the fixed parts shrank by as much as the units that are
 in at code 100, so fc at mid-scale stayed put. Code 111 now gives 10.14 MHz at ss_rchigh_hot
 and the largest step is 12.9%. ss_rchigh_hot and sf_rclow_cold are corners of the filter
