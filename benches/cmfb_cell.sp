@@ -1,4 +1,5 @@
-* heir_cmfb loop round one heir_gm loaded as node 2, broken at vcmfb
+* heir_cmfb loop round one heir_gm with node 2's capacitor cells and the next stage,
+* broken at vcmfb
 .include load.sp
 .include ../cells/heir_vcm.sp
 .include ../cells/heir_cap.sp

@@ -30,8 +30,6 @@ vcontrol vdd vcmfb 1.1
 
 .control
 op
-let supply_ua = -1e6 * i(vsupply)
-echo "supply_ua = $&supply_ua" > bias.txt
 let unit_ua = 1e6 * i(vmeas)
 let source = v(xb.src)
 let r_kohm = 1e-3 * source / (4e-6 * unit_ua)

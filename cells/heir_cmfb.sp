@@ -1,8 +1,9 @@
 .subckt heir_cmfb outp outn vcm vcmfb vbn vdd vss
 
-* common-mode sense, 2 mohm a side keeps the node conductance low. The mim shunts
-* are four times the error pair's gate, so the pole-zero pair that the gate makes
-* with them stays close and costs the loop little phase.
+* common-mode sense, 2 mohm a side keeps the node conductance low. The two mim
+* shunts together are about four times the error pair's gate capacitance, so the
+* pole-zero pair that the gate makes with them stays close and costs the loop little
+* phase.
 xsensep outp sense vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xsensen outn sense vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xshuntp outp sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10

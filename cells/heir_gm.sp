@@ -12,7 +12,7 @@ xinp2 outn inp tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=1
 xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* fixed loads, three vbp units a side at 0.95 width. The tails run about 4% under
+* fixed loads, three vbp units a side at 0.95 width. The tails run 2 to 4% under
 * 2 iref at their low vds, and the trim keeps the cmfb near its balance point.
 xfixp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.4 l=4 ad=3.31 as=3.31 pd=23.38 ps=23.38
 xfixp2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.4 l=4 ad=3.31 as=3.31 pd=23.38 ps=23.38

@@ -16,7 +16,8 @@ xinput vcm vcm tail vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.5
 
 * tail replica at the tail's density, saturated, carrying half the current. The
 * other half runs in a res_high_po, so the tail node sits at i r, which follows
-* the overdrive as the core resistor does and keeps the real tails above vdsat.
+* the overdrive as the core resistor does; the length keeps the real tails 0.1 to
+* 0.14 v above vdsat.
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xlevel tail vss vss sky130_fd_pr__res_high_po w=0.69 l=40
 

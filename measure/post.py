@@ -148,7 +148,7 @@ def post_startup(folder):
     time, vdd, iref = (_vector(data, path, name) for name in ("time", "vdd", "iref"))
     # the ss corners end the ramp at exactly 1.62 V, so allow for the rounding of the record
     t_ref = hm.first_crossing(time, vdd, STARTUP_SUPPLY - 1e-6)
-    settle = hm.settle_time(time, iref, t_ref, 0.05)
+    settle = hm.settle_time(time, iref, t_ref, STARTUP_BAND)
 
     # a core that stays at leakage is settled too, so the end of the record is held
     # against the same sample's operating point with the core forced on
