@@ -26,5 +26,11 @@ echo "supply_ua = $&supply_ua" > bias.txt
 noise v(outp, outn) vsourcep dec 20 1k 20meg 1
 setplot noise2
 print all > noise_totals.txt
+
+* output density for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end
