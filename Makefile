@@ -7,7 +7,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all setup build gds test unit signoff sim trim headroom crossings clean
+.PHONY: all setup build gds test unit signoff sim trim headroom crossings model-params clean
 
 all: build
 
@@ -53,6 +53,13 @@ crossings:
 	-signoff sim build/crossings.toml $(CROSSINGS) --corner $$($(PYTHON) sweep/crossings.py corners) \
 		--samples 0 -j $(JOBS) $(if $(filter schematic,$(NETLIST)),--schematic) > build/crossings.log 2>&1
 	$(PYTHON) sweep/crossings.py report $(CROSSING_RUN) build/crossings.log $(NETLIST) > doc/crossings/$(NETLIST).rst
+
+# every corner of the run; the model bench fails its drift figure until the files exist
+MODEL_CORNERS := tt ff_rchigh_hot ss_rclow_cold ff_rchigh_cold ss_rclow_hot ss_rchigh_hot sf_rclow_cold
+
+model-params:
+	-signoff run signoff/heir_biquad.toml --only spec
+	$(PYTHON) measure/model_params.py install build/signoff/heir_biquad/spec/model model/params $(MODEL_CORNERS)
 
 clean:
 	rm -rf build

@@ -27,6 +27,8 @@ xload outp outn load 0 adc_load
 op
 let supply_ua = -1e6 * i(vsupply)
 echo "supply_ua = $&supply_ua" > bias.txt
+let out_cm = (v(outp) + v(outn)) / 2
+echo "out_cm_v = $&out_cm" > common_mode.txt
 
 save v(inp) v(inn) v(outp) v(outn)
 set wr_singlescale

@@ -81,6 +81,51 @@ def quality_factor(freq, h):
     return float(10 ** ((db_f90 - db[0]) / 20))
 
 
+def natural_frequency(fc, q):
+    """f0 of a second-order low-pass whose -3 dB frequency is fc at quality factor q."""
+    for name, value in (("fc", fc), ("q", q)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} {value} is not a positive number")
+    a = 1 - 1 / (2 * q * q)
+    return fc / math.sqrt(a + math.sqrt(a * a + 1))
+
+
+def band_rms(samples, step, f_low, f_high):
+    """Rms of a uniformly sampled record between f_low and f_high, from its periodogram.
+
+    The mean is removed, and every bin whose frequency lies in the band is summed. The
+    bin spacing must be under 1% of the band, so that the part of the band below the
+    first bin is negligible.
+    """
+    samples = _array("samples", samples, minimum=16)
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError(f"time step {step} is not positive")
+    if not 0 <= f_low < f_high:
+        raise MeasureError("noise band is empty")
+    if f_high > 0.5 / step:
+        raise MeasureError(f"band edge {f_high:.4g} Hz lies above the Nyquist frequency {0.5 / step:.4g} Hz")
+    spacing = 1 / (samples.size * step)
+    if spacing > 0.01 * (f_high - f_low):
+        raise MeasureError(f"record of {samples.size * step:.4g} s is too short for a band of "
+                           f"{f_high - f_low:.4g} Hz")
+    spectrum = np.fft.rfft(samples - samples.mean())
+    freq = np.fft.rfftfreq(samples.size, step)
+    inside = (freq >= f_low) & (freq <= f_high) & (freq > 0) & (freq < 0.5 / step)
+    power = 2 * np.sum(np.abs(spectrum[inside]) ** 2) / samples.size**2
+    return float(math.sqrt(power))
+
+
+def signed_percent(value, reference):
+    """100 (value - reference) / reference."""
+    return 100 * relative_error(value, reference)
+
+
+def worst_percent(errors):
+    """The error of largest magnitude among signed percentages, as a magnitude."""
+    values = _array("errors", list(errors), minimum=1)
+    return float(np.max(np.abs(values)))
+
+
 def tone(time, vin, vout, freq, t_start, cycles):
     """Gain and distortion of a sine test from whole periods of a uniformly sampled record.
 

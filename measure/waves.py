@@ -97,3 +97,58 @@ def read_assignments(path):
     if not values:
         raise MeasureError(f"{path}: no 'name = value' line")
     return values
+
+
+def read_tone_table(path):
+    """Responses of the model's tone testbench, as code -> (frequency, complex response).
+
+    The file has the header 'code frequency re im' and a row for each tone. Frequencies
+    must increase within each code.
+    """
+    lines = [line for line in _lines(path) if line.strip()]
+    if not lines or lines[0].split() != ["code", "frequency", "re", "im"]:
+        raise MeasureError(f"{path}: header is not 'code frequency re im'")
+    rows = {}
+    for line_number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if len(tokens) != 4:
+            raise MeasureError(f"{path}:{line_number}: {len(tokens)} columns, expected 4")
+        code = _number(path, line_number, tokens[0])
+        if not code.is_integer() or not 0 <= code <= 7:
+            raise MeasureError(f"{path}:{line_number}: '{tokens[0]}' is not a trim code")
+        freq, real, imaginary = (_number(path, line_number, token) for token in tokens[1:])
+        rows.setdefault(int(code), []).append((freq, complex(real, imaginary)))
+    if not rows:
+        raise MeasureError(f"{path}: no tones")
+    table = {}
+    for code, tones in rows.items():
+        freq = np.array([tone[0] for tone in tones])
+        if freq.size < 2 or np.any(np.diff(freq) <= 0):
+            raise MeasureError(f"{path}: frequencies of code {code} do not increase")
+        table[code] = (freq, np.array([tone[1] for tone in tones]))
+    return table
+
+
+def read_noise_record(path):
+    """A noise record of the model's testbench, as (time step in s, samples).
+
+    The first line is 'step_s = VALUE' and each following line holds one sample.
+    """
+    lines = [line for line in _lines(path) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    match = ASSIGNMENT.match(lines[0])
+    if not match or match.group(1) != "step_s":
+        raise MeasureError(f"{path}: first line is not 'step_s = VALUE'")
+    step = _number(path, 1, match.group(2).strip())
+    if step <= 0:
+        raise MeasureError(f"{path}: time step {step} is not positive")
+    samples = []
+    for line_number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if len(tokens) != 1:
+            raise MeasureError(f"{path}:{line_number}: {len(tokens)} values, expected 1")
+        samples.append(_number(path, line_number, tokens[0]))
+    if len(samples) < 16:
+        raise MeasureError(f"{path}: only {len(samples)} samples")
+    return step, np.array(samples)
