@@ -12,7 +12,7 @@ JOBS ?= 8
 all: build
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 build: gds
 	$(PYTHON) -m py_compile measure/*.py benches/*.py
@@ -53,6 +53,9 @@ crossings:
 	-signoff sim build/crossings.toml $(CROSSINGS) --corner $$($(PYTHON) sweep/crossings.py corners) \
 		--samples 0 -j $(JOBS) $(if $(filter schematic,$(NETLIST)),--schematic) > build/crossings.log 2>&1
 	$(PYTHON) sweep/crossings.py report $(CROSSING_RUN) build/crossings.log $(NETLIST) > doc/crossings/$(NETLIST).rst
+
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py build/signoff/heir_biquad doc
 
 clean:
 	rm -rf build
