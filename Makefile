@@ -7,12 +7,12 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all setup build gds test unit signoff sim trim headroom crossings model-params clean
+.PHONY: all setup build gds test unit signoff sim trim headroom crossings model-params datasheet-plots clean
 
 all: build
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 build: gds
 	$(PYTHON) -m py_compile measure/*.py benches/*.py
@@ -60,6 +60,9 @@ MODEL_CORNERS := tt ff_rchigh_hot ss_rclow_cold ff_rchigh_cold ss_rclow_hot ss_r
 model-params:
 	-signoff run signoff/heir_biquad.toml --only spec
 	$(PYTHON) measure/model_params.py install build/signoff/heir_biquad/spec/model model/params $(MODEL_CORNERS)
+
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py build/signoff/heir_biquad doc
 
 clean:
 	rm -rf build
