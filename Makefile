@@ -7,7 +7,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all setup build gds test unit signoff sim trim headroom crossings model-params datasheet-plots clean
+.PHONY: all setup build gds test unit signoff sim trim headroom crossings model-params datasheet clean
 
 all: build
 
@@ -15,7 +15,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 build: gds
-	$(PYTHON) -m py_compile measure/*.py benches/*.py
+	$(PYTHON) -m py_compile measure/*.py benches/*.py doc/*.py
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 gds: $(DRAWN:%=build/gds/%.gds)
@@ -61,8 +61,10 @@ model-params:
 	-signoff run signoff/heir_biquad.toml --only spec
 	$(PYTHON) measure/model_params.py install build/signoff/heir_biquad/spec/model model/params $(MODEL_CORNERS)
 
-datasheet-plots:
+# from the last `make signoff`
+datasheet:
 	$(PYTHON) doc/plot_datasheet.py build/signoff/heir_biquad doc
+	$(PYTHON) doc/datasheet_tables.py build/signoff/heir_biquad build/signoff/heir_core doc/datasheet
 
 clean:
 	rm -rf build

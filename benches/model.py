@@ -72,7 +72,7 @@ def simulate_transistors(work, header, netlist):
         if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"ngspice reported an error, see {log}")
         supply = read_assignments(work / "bias.txt")
-        hm.check_supply([supply["supply_ua"]], MIN_SUPPLY_UA)
+        hm.check_supply([value for key, value in supply.items() if key == "supply_ua"], MIN_SUPPLY_UA)
         (work / "bias.txt").rename(work / f"model_{name}_bias.txt")
 
 

@@ -129,16 +129,19 @@ Second set of cases
      - The model's trim law is undefined, so a model with 1.09 per code is 5.5% off the
        circuit at code 111 while model_fc passes at code 100.
      - medium
-     - The model takes its corner frequency from the transistors at codes 000, 100 and
-       111 at every corner, and fc_error_pct is the worst of the three.
-     - Not built yet: the rule stands in signoff/pending with the model.
+     - The model takes w0 and Q from the transistors at all eight codes at every corner,
+       and fc_error_pct is the worst of codes 000, 100 and 111.
+     - model_fc row (model bench): 0.10 to 0.22% at the seven corners, and 0.01 to 0.22%
+       at every code. Met.
    * - 3
      - A bare output noise density gives an rms that depends on the model's time step.
      - medium
      - The noise parameter is the integrated output rms over 1 kHz to 20 MHz, generated
        band-limited so that the rms does not depend on the step, and compared with the
        noise bench at every corner.
-     - Not built yet: the rule stands in signoff/pending with the model.
+     - model_noise row: -1.7 to -2.0% at the seven corners at a 1 ns step; the 0.25 ns
+       record of the same run is 2.3 to 3.1% above it, and other seeds at tt give 158.9 to
+       162.3 uV against 161.1 uV. Met.
 
 Third set: the first circuit on the sweep's corners
 ---------------------------------------------------
@@ -208,7 +211,8 @@ Third set: the first circuit on the sweep's corners
      - Node 1 has three capacitor cells and node 2 six, node 1's with a smaller fixed part
        and 5% larger trim units, so both switch the same fraction of their totals.
      - q_trim row: 0.7067 at 000 to 0.7055 at 111 at tt. Met. At ff_rchigh_hot Q runs
-       from 0.693 at 000 to 0.681 at 111 (trim bench).
+       from 0.693 at 000 to 0.681 at 111 (trim bench). The model stores Q for each code,
+       and model_q is 0.7054 at tt.
    * - 17
      - A schematic patch does not reach a drawn cell.
      - high

@@ -1,0 +1,272 @@
+=====================
+Heir-Biquad datasheet
+=====================
+
+Heir-Biquad is a fully differential second-order Butterworth gm-C low-pass filter with a
+10 MHz corner, built on SKY130 from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. It
+is the anti-alias filter ahead of a processor's supply-droop monitor ADC. A self-biased
+beta multiplier holds the transconductance of every gm cell to a fixed multiple of 1/R of
+one res_high_po resistor, so the corner frequency follows the product of that resistor and
+the MIM capacitors and not the transistors' mobility or threshold. A 3-bit capacitor trim on
+static pins moves the corner by 7 to 13% a step.
+
+A real-number SystemVerilog model, with parameter files for every sign-off corner, carries
+the filter's gain, corner frequency, Q and noise into chip simulations.
+
+Block diagram
+=============
+
+::
+
+                 node 1 (C1)                       node 2 (C2, the output)
+    inp, inn --[G1]--+---------------[G3]---------------+------+-- outp, outn
+                     |   [GQ] damping, node 1 to itself  |      |
+                     +<--------------[G2]----------------+      +-- ADC buffer
+                  [CMFB1] [3 heir_cap a side]        [CMFB2] [6 heir_cap a side]
+                     |                                   |
+        heir_bias (beta multiplier, R) --vbp, vbn--> every gm cell and CMFB
+        heir_vcm  (tail and input replica) --vcm--> CMFB references, input driver
+
+The four gm cells (heir_gm) have equal transconductance gm. With C1 and C2 the total
+capacitance of each node, the transfer function is
+
+.. math::
+
+   H(s) = \frac{g_m^2}{C_1 C_2 s^2 + g_m C_2 s + g_m^2},
+   \qquad \omega_0 = \frac{g_m}{\sqrt{C_1 C_2}}, \qquad Q = \sqrt{\frac{C_2}{C_1}}
+
+and C2 is close to twice C1, so Q is close to 0.707. Because gm is a fixed multiple of 1/R,
+the corner frequency is proportional to 1/(R C).
+
+Pins
+====
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - Differential input, common mode at vcm, 200 mVpp differential full scale
+   * - outp, outn
+     - output
+     - Differential output (node 2), common mode near vcm, for a buffered ADC input
+   * - vcm
+     - output
+     - Common-mode level for the driving stage, gate loads only
+   * - trim2, trim1, trim0
+     - input
+     - Static capacitor trim, 100 is mid-scale, a higher code raises the corner
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - Ground
+
+Operating conditions
+====================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - 0 to 105 C
+   * - Input common mode
+     - vcm, as the filter supplies it
+   * - Input signal
+     - 200 mVpp differential at most
+   * - Source impedance used in characterisation
+     - 2 kOhm on each input
+   * - Load used in characterisation
+     - the ADC buffer's NMOS input pair (W=15 um, L=4 um, 42 uA tail) and 100 fF on each
+       output
+   * - Trim pins
+     - static, tied to vdd or vss (1 kOhm in characterisation)
+
+Electrical characteristics
+==========================
+
+Every figure below comes from one ``signoff run`` of each configuration (signoff/heir_biquad.toml
+and signoff/heir_core.toml). In the filter's runs, heir_bias, heir_gm and heir_cmfb are the
+netlists that Magic extracts from their layouts (extracted core), while heir_cap and
+heir_vcm are simulated from their schematics, because they are not drawn. The corners are the
+five locked ones (tt; ff_rchigh_hot, ss_rclow_cold, ff_rchigh_cold and ss_rclow_hot at the
+ends of process, passives, temperature and supply) and two more that bound the corner
+frequency, ss_rchigh_hot (ss, high passives, 105 C, 1.62 V) and sf_rclow_cold (sf, low
+passives, 0 C, 1.98 V). Rows marked with samples add fixed-seed mismatch draws. Min and Max
+are taken over every corner, supply and sample that the row runs, and Typ over the tt runs.
+The model's rows compare the model, simulated in Icarus, with the transistors of the same
+corner.
+
+.. include:: datasheet/characteristics.rst
+
+The drift, the noise and the supply term miss their stretch targets, which gate nothing.
+
+Corner frequency and trim
+=========================
+
+.. figure:: datasheet_response.png
+
+   Response at the five locked corners, trim code 100.
+
+The trim switches binary-weighted MIM units on both integrating nodes, each node the same
+share of its own capacitance, so Q stays within 0.69 to 0.73 at every code. The table gives
+the corner frequency in MHz at each code, from the model bench's transistor runs at each
+corner's own supply, with the spread of Q over the eight codes.
+
+.. include:: datasheet/trim.rst
+
+.. figure:: datasheet_trim.png
+
+   Response at the eight trim codes at tt.
+
+Code 111 brings the lowest corners back above 10 MHz and code 000 the highest below it, so a
+part can be trimmed to within half a step (about 6.5%) of 10 MHz at every corner.
+
+Supply sensitivity
+==================
+
+The supply term is the change of the corner frequency at code 100 from 1.62 to 1.98 V, in
+percent of the 1.62 V figure (supply bench).
+
+.. include:: datasheet/supply.rst
+
+At ss_rclow_hot the low-supply end leaves the gm cells' loads and the wide core device's
+cascode close to triode, so the term there is the filter's own and not the bias core's.
+
+Noise
+=====
+
+.. figure:: datasheet_noise.png
+
+   Differential output noise density at code 100 (noise bench).
+
+At tt the flicker noise of the devices carries about 12% of the noise power from 1 kHz to
+20 MHz (the noise bench's flicker_share_pct), and thermal noise the rest, most of it between
+1 and 10 MHz.
+
+Start-up and power
+==================
+
+The current-injection start-up pulls the beta multiplier out of its zero-current state
+while the supply ramps and shuts itself off once the core conducts. On a 10 us ramp the
+reference current is within 5% of its final value by the time the supply reaches 1.62 V at
+every corner and mismatch sample.
+
+.. figure:: datasheet_startup.png
+
+   Supply and reference current on a 10 us supply ramp (startup bench, heir_bias with its
+   loads).
+
+Supply power at tt while filtering the 1 MHz, 200 mVpp tone is listed in the table above.
+
+Real-number model
+=================
+
+model/heir_biquad.sv is a real-number model with the filter's pins (supplies aside):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - inp, inn
+     - input real
+     - Input voltages
+   * - trim
+     - input logic [2:0]
+     - Trim code, trim[2] is trim2
+   * - outp, outn
+     - output real
+     - Output voltages, OUT_CM plus and minus half the differential output
+   * - vcm
+     - output real
+     - OUT_CM
+
+It integrates the filter's two-integrator loop,
+
+.. math::
+
+   \frac{dv_1}{dt} = \omega_0 \left( K (v_{in} + e) - v_{out} \right) - \frac{\omega_0}{Q} v_1,
+   \qquad \frac{dv_{out}}{dt} = \omega_0 v_1
+
+with the trapezoidal rule every STEP_NS (1 ns by default), taking w0 and Q of the present
+trim code. e is seeded white noise whose density is set so that the output carries
+NOISE_UVRMS rms from 1 kHz to 20 MHz at code 100, whatever the step. NOISE = 0 turns it
+off and SEED selects the draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Description
+   * - GAIN
+     - DC gain K (V/V), from the transistors at 100 kHz
+   * - W0_C0 to W0_C7
+     - w0 (rad/s) at each trim code, placed so that the -3 dB frequency equals the transistors'
+   * - Q_C0 to Q_C7
+     - Q at each trim code, from the transistors' gain where their phase crosses -90 degrees
+   * - NOISE_UVRMS
+     - Differential output noise (uV rms, 1 kHz to 20 MHz) at code 100, from .noise
+   * - OUT_CM
+     - Output common mode (V)
+   * - NOISE, SEED, STEP_NS
+     - Noise on or off, noise seed, time step (ns)
+
+model/params/CORNER.svh defines the macro HEIR_BIQUAD_PARAMS for one corner. A chip
+simulation includes one of these files and instantiates the model as
+``heir_biquad #(`HEIR_BIQUAD_PARAMS) filter (...)``. The files are generated by the model
+bench in ``signoff run`` and copied by ``make model-params``, and the model bench fails its
+params_drift row when the circuit has moved more than 1% from a committed file.
+
+The model bench runs the trim and noise testbenches on the corner's netlist, writes the
+parameters, and runs the model in Icarus around two self-checking testbenches. One applies
+61 tones at each code, from 100 kHz and then 40 a decade from 1 to 30 MHz, and checks each
+response against the equations within 2%. The other records the noise at steps of 1 and
+0.25 ns. The model's corner frequency, Q and gain are then measured from its tones with the
+same code that measures the transistors. The table gives the model's corner frequency
+against the transistors' at each code, and its noise.
+
+.. include:: datasheet/model.rst
+
+The model's -3 dB frequency sits 0.01 to 0.22% below the transistors'. Part of that is the
+trapezoidal rule's frequency warping at a 1 ns step (0.03% at 10 MHz, 0.1% at 17 MHz), and
+the rest comes from interpolating the two responses between points about 6% apart. The
+noise figures are one fixed-seed draw of 200 us. Other seeds at tt (3 to 10) give 158.9 to
+162.3 uV against the 161.1 uV of the transistors, so the error of about -2% at every corner
+is that draw's and not a bias.
+
+The model is a second-order fit. Beyond the corner the transistors' response falls faster,
+because of the integrators' parasitic poles, and the model differs from it by up to the
+shape error in the table above, the largest difference up to twice the corner frequency
+over the eight codes.
+
+Layout
+======
+
+The drawn core is the bias core with its start-up, one gm cell and one CMFB, drawn in Magic
+Tcl from the kit's device generators (layout/). The beta multiplier's 1:4 pair and the gm
+cell's input pair are common-centroid, and the core resistor has a dummy segment at each
+end. Each cell passes DRC in KLayout's deck and Magic's full rules, and LVS.
+
+.. include:: datasheet/core.rst
+
+.. figure:: heir_bias_layout.png
+
+   heir_bias.
+
+.. figure:: heir_gm_layout.png
+
+   heir_gm.
+
+.. figure:: heir_cmfb_layout.png
+
+   heir_cmfb.

@@ -39,7 +39,6 @@ where a row asks for them. The margin is taken at the worst figure.
 | CMFB phase margin | at least 55 degrees | cmfb | 83.4 degrees | 78.7 degrees, sf_rclow_cold | 23.7 degrees |
 | Bias core loop gain | below 1 | biasloop | 0.637 | 0.651, ss_rclow_cold; 0.639 over mismatch | 35% |
 | Bias settling after 1.62 V | at most 2 us | startup | 0 us | 0 us at every corner and sample | 2 us |
-| Model corner frequency | within 3% | model | not built | | |
 | Q, trim 100 (project) | 0.69 to 0.73 | ac | 0.706 | | 0.016 |
 | Q at every trim code (project) | 0.69 to 0.73 | trim | 0.705 to 0.707 | | 0.015 |
 | CMFB DC loop gain (project) | at least 10 | cmfb | 44 and 219 | 13.6, ss_rclow_hot node 1 | 36% |
@@ -49,12 +48,20 @@ where a row asks for them. The margin is taken at the worst figure.
 | Trim reach, code 000 (project) | at most 10 MHz at the two highest corners | trim | | 9.20 MHz, sf_rclow_cold | 8.0% |
 | Largest trim step (project) | at most 15% | trim | 12.9% | | 2.1 points |
 | Supply term (project, stretch) | at most 0.5% | supply | 0.57% | 4.81%, ss_rclow_hot | missed at six corners |
+| Model corner frequency against the transistors, codes 000, 100, 111 | at most 3% | model | 0.11% | 0.22%, ss_rclow_cold | 2.8 points |
+| Model Q, trim 100 (project) | 0.69 to 0.73 | model | 0.705 | | 0.015 |
+| Model noise against the transistors' (project) | within 10% | model | -1.9% | -2.0%, ss_rchigh_hot | 8.0 points |
+| Model parameters against the committed files (project) | at most 1% | model | 1e-8% | 4e-8%, ss_rclow_cold | 1 point |
 
 The drift, the noise and the supply term miss their stretch rows, which gate nothing. The
 supply term's attempts are in doc/failures.rst. sigma(fc) over the 16 samples is 0.60%
 at tt, 0.53% at ff_rchigh_hot and 0.61% at ss_rclow_cold at 1.62 V (`signoff sim
-signoff/heir_biquad.toml ac --samples 16`). The real-number model
-and the datasheet are not built yet and stand in signoff/pending, which CI prints.
+signoff/heir_biquad.toml ac --samples 16`). The model rows compare the real-number model,
+simulated in Icarus from the parameters that the same run extracts, with the transistors.
+signoff/pending, which CI prints, holds only the power-on trim search, which is later work.
+
+doc/datasheet.rst is the filter's reference manual, with every row's minimum, typical and
+maximum, the trim table, the supply term, the model and the curves.
 
 The drawn core is judged on its own in `signoff run signoff/heir_core.toml`, which passes
 DRC in KLayout's deck and Magic's full rules, LVS, and one row on each cell:
@@ -99,6 +106,18 @@ The layouts are Magic Tcl scripts in layout/, which place the kit's device gener
 wire them by hand, with every size a variable at the top. `make gds` builds them into
 build/gds/. doc/plot_layout.py draws the pictures above with KLayout's Python module.
 
+## Model
+
+model/heir_biquad.sv is a real-number SystemVerilog model of the filter for chip
+simulations. It integrates the two-integrator loop with the trapezoidal rule at a 1 ns step,
+with the DC gain, w0 and Q of each trim code, the output noise and the output common mode of
+one corner. model/params/CORNER.svh holds these for each corner of the run as the macro
+HEIR_BIQUAD_PARAMS, so a simulation includes one file and instantiates
+``heir_biquad #(`HEIR_BIQUAD_PARAMS) filter (...)``. The files are written by the model bench
+(benches/model.py) in `signoff run` and copied by `make model-params`; the params_drift row
+fails when the circuit moves a parameter by more than 1% from its committed file. The model
+and its testbenches in model/ compile without warnings in Icarus and in Verilator.
+
 ## Use
 
 Set-up and the main job (Python packages, then the layouts, the configuration check and one
@@ -110,6 +129,10 @@ Tests (measurement tests, then `signoff run` on every configuration in signoff/)
 
     make test
 
+`make model-params` runs the spec rows and writes model/params/ from the model bench's
+parameters. `make datasheet` redraws the datasheet's curves and tables (doc/datasheet_*.png
+and doc/datasheet/) from the last `make signoff`.
+
 `make trim` prints the corner frequency and Q at all eight trim codes at tt, `make headroom`
 prints gm R of the core and the headroom of its tightest devices from the schematic, and
 `make crossings NETLIST=extracted` (or `schematic`) runs the crossing corners and writes
@@ -117,14 +140,14 @@ doc/crossings/.
 
 ## Tools
 
-The project needs ngspice, Magic, Python 3 with NumPy and pytest, the SKY130 kit under
-$PDK_ROOT, and `signoff`, the sign-off command installed on the design machines, which
-holds every figure to the locked rows in signoff/heir_biquad.limits.toml and
+The project needs ngspice, Magic, Icarus Verilog and Verilator (the model), Python 3 with
+NumPy, pytest and Matplotlib (the datasheet's curves), the SKY130 kit under $PDK_ROOT, and
+`signoff`, the sign-off command installed on the design machines, which holds every figure to the locked rows in signoff/heir_biquad.limits.toml and
 signoff/heir_core.limits.toml and runs DRC, LVS and extraction with KLayout, Magic and
 Netgen. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failure is listed in signoff/pending. KLayout's Python module draws the
 layout pictures and is not needed by the tests.
 
-Design notes are in doc/design_review.rst (the review of the plan and its runs),
+The datasheet is doc/datasheet.rst. Design notes are in doc/design_review.rst (the review of the plan and its runs),
 doc/failures.rst (each design failure met so far, with its cause and fix) and
 doc/crossings.rst (the crossing corners).
