@@ -43,7 +43,7 @@ trim:
 headroom:
 	signoff sim signoff/heir_biquad.toml headroom --schematic --corner tt,ff_rchigh_hot,ss_rclow_cold,ff_rchigh_cold,ss_rclow_hot --samples 0
 
-CROSSINGS := ac tone cmfb noise startup
+CROSSINGS := ac tone cmfb noise startup model
 NETLIST ?= extracted
 CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSINGS))
 
@@ -54,7 +54,7 @@ crossings:
 		--samples 0 -j $(JOBS) $(if $(filter schematic,$(NETLIST)),--schematic) > build/crossings.log 2>&1
 	$(PYTHON) sweep/crossings.py report $(CROSSING_RUN) build/crossings.log $(NETLIST) > doc/crossings/$(NETLIST).rst
 
-# every corner of the run; the model bench fails its drift figure until the files exist
+# every corner of the run; a corner with no file leaves its params_drift row unmeasured
 MODEL_CORNERS := tt ff_rchigh_hot ss_rclow_cold ff_rchigh_cold ss_rclow_hot ss_rchigh_hot sf_rclow_cold
 
 model-params:

@@ -201,8 +201,13 @@ def main():
             ("tones_checked", bench["tones_checked"]),
             ("noise_records", bench["noise_records"]),
         ]
+        # a corner with no committed file (a crossing corner) prints no drift, which the
+        # params_drift row takes as a miss at its own corners
         committed = ROOT / "model" / "params" / f"{corner}.svh"
-        figures.append(("params_drift_pct", mp.drift_percent(values, mp.read_params(committed))))
+        if committed.exists():
+            figures.append(("params_drift_pct", mp.drift_percent(values, mp.read_params(committed))))
+        else:
+            print(f"model: no {committed.relative_to(ROOT)}, so no params_drift_pct", file=sys.stderr)
     except (BenchError, hm.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -3,17 +3,19 @@ Crossings
 =========
 
 The specification's ranges allow more combinations than the five locked corners. The short
-benches of each block (ac, tone, cmfb, noise and startup) are run outside CI at every
+benches of each block (ac, tone, cmfb, noise and startup) and the model bench are run outside CI at every
 crossing of process (tt, ss, ff, sf, fs), passives (typical, low, high), temperature (0 and
 105 C) and supply (1.62 and 1.98 V), 60 corners, by ``make crossings``. Two runs are
 recorded below. The extracted run simulates heir_bias, heir_gm and heir_cmfb from the
 netlists extracted from their layouts and heir_vcm and heir_cap from their schematics. The
-schematic run simulates every cell from its schematic, with no wiring of the drawn cells.
-Both runs are of the design as it stands in this revision.
+schematic run simulates every cell from its schematic, with no wiring of the drawn cells,
+and was made before the model bench joined the crossings, so it has no model figures.
+Both runs are of the circuit as it stands in this revision.
 
 Each crossing bench runs every row that applies at every corner. ``signoff sim`` also prints
 the rows that the specification holds at typical alone (power, Q at trim code 100), and
-those print as missed at some crossings; they are not failures. No row that applies at every corner was missed at any crossing in
+those print as missed at some crossings; they are not failures. params_drift prints as not
+measured, because the crossings have no committed parameter files. No row that applies at every corner was missed at any crossing in
 either run.
 
 Worst cases
@@ -74,6 +76,16 @@ From the extracted run, each with its crossing:
      - 0 us
      - every crossing
      - at most 2 us
+   * - model
+     - model fc against the transistors, worst of codes 000, 100, 111
+     - 0.22%
+     - ff, low passives, 0 C, 1.62 V
+     - at most 3%
+   * - model
+     - model noise against the transistors
+     - -2.0%
+     - fs, high passives, 105 C, 1.62 V
+     - within 10%
 
 The schematic run gives fc from 7.36 to 12.97 MHz, 2.1 to 2.4% above the extracted figures,
 because it lacks the drawn cells' wiring and the distributed capacitance of the sense
@@ -88,6 +100,12 @@ sf_rclow_cold, outside the five locked corners. Both crossings are now corners o
 signoff/heir_biquad.toml, so every row that runs at each corner is held there in CI, and the
 trim's reach rows hold at them too. At ss_rchigh_hot code 111 would not have reached 10 MHz,
 and the trim units were grown for it (doc/failures.rst). No block stopped working at any
+crossing.
+
+The first crossing run of the model bench failed at 4 of the 60 crossings, because its
+testbench compared the sum of the two rounded outputs exactly (doc/failures.rst). The
+comparison now has a 1 nV tolerance, and the record below is of the second run, in which
+the model's corner frequency is within 0.01 to 0.22% of the transistors' at every code and
 crossing.
 
 .. include:: crossings/extracted.rst

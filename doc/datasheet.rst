@@ -242,7 +242,9 @@ trapezoidal rule's frequency warping at a 1 ns step (0.03% at 10 MHz, 0.1% at 17
 the rest comes from interpolating the two responses between points about 6% apart. The
 noise figures are one fixed-seed draw of 200 us. Other seeds at tt (3 to 10) give 158.9 to
 162.3 uV against the 161.1 uV of the transistors, so the error of about -2% at every corner
-is that draw's and not a bias.
+is that draw's and not a bias. At the 60 crossings of ``make crossings`` (extracted core,
+doc/crossings.rst) the model's corner frequency is within 0.01 to 0.22% of the transistors'
+at every code, and its noise within -1.7 to -2.0%.
 
 The model is a second-order fit. Beyond the corner the transistors' response falls faster,
 because of the integrators' parasitic poles, and the model differs from it by up to the

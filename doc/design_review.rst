@@ -85,7 +85,7 @@ First review of the plan
    * - 8
      - The bias core's loop gain is about 0.67, not 0.33, with only 4 dB of margin to one.
      - medium
-     - Equation corrected and |T(f)| checked with the bench loads.
+     - Equation corrected, and the magnitude of T(f) checked with the bench loads.
      - biasloop bench, DC to 5 GHz: 0.60 to 0.66 at the corners (largest at DC), 0.62 to
        0.63 over 16 mismatch samples. Met.
    * - 9

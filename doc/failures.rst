@@ -43,7 +43,7 @@ is now pulled to vdd or vss by a pair of resistors, one of which is altered betw
 and 1 GOhm.
 
 PMOS loads in triode at ff_rclow_hot with W=9 input devices
------------------------------------------------------
+-----------------------------------------------------------
 
 With input devices of W=9 L=4 the core settled at 28 uA for 170 uS, and at ff_rclow_hot (1.62 V,
 105 C) the current rose to 38 uA with an overdrive near 0.4 V. vcm reached 1.34 V, the
@@ -54,7 +54,7 @@ ff_rclow_hot. HD3 at ss_rchigh_cold stays below -43 dBc. The core was also scale
 (see below).
 
 Wide bias device in triode at ff_rclow_hot
-------------------------------------
+------------------------------------------
 
 The wide device's drain is vbp, one PMOS Vsg below the supply. With the PMOS unit at W=8
 L=4 for iref/4 the device sat 88 mV in triode at ff_rclow_hot, gm R fell to 0.67 and the loop
@@ -84,7 +84,7 @@ to 0.2 V above Vdsat, which lowers their output conductance, and T(0) of node 2 
 positive at every corner.
 
 Noise of 203 uV at ff_rclow_hot after the PMOS density change
--------------------------------------------------------
+-------------------------------------------------------------
 
 Halving the PMOS density raised the loads' share of the noise, and ff_rclow_hot reached 203 uV
 against 200 uV. The input devices, the narrow bias device and the node capacitance were
@@ -173,7 +173,7 @@ are at their own worst supply, so the term is part of the fc and fc_mismatch row
 met. The supply_term row is a stretch row of the project and gates nothing.
 
 CMFB phase margin of 55.8 degrees once heir_cmfb was extracted
-----------------------------------------------------------------
+--------------------------------------------------------------
 
 With heir_cmfb simulated from its layout, node 1's loop fell from 63 to 55.8 degrees at
 ss_rclow_cold. The error pair's gate (W=8 L=2) was larger than the MIM shunts (5 by
@@ -220,3 +220,12 @@ nodes grew by about 3.5% in area and the fixed parts shrank by as much as the un
 in at code 100, so fc at mid-scale stayed put. Code 111 now gives 10.14 MHz at ss_rchigh_hot
 and the largest step is 12.9%. ss_rchigh_hot and sf_rclow_cold are corners of the filter
 configuration, and the reach rows hold at both the locked and the crossing corners.
+
+Model testbench comparing rounded outputs exactly
+-------------------------------------------------
+
+The model's tone testbench first checked its common mode as outp + outn equal to twice
+OUT_CM. outp and outn are OUT_CM plus and minus half the output, rounded apart, so their sum
+differed from twice OUT_CM in the last bit at some parameter values. The testbench failed
+at 4 of the 60 crossing corners of the first model crossing run, none of them a sign-off
+corner. The sum is now compared within 1 nV.

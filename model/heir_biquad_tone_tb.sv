@@ -70,7 +70,9 @@ module heir_biquad_tone_tb;
       inp = IN_CM + 0.5 * vin;
       inn = IN_CM - 0.5 * vin;
       #(STEP_NS);
-      if (vcm != dut.OUT_CM || outp + outn != 2.0 * dut.OUT_CM) begin
+      // the two outputs are rounded apart, so their sum is compared within a nanovolt
+      if (vcm != dut.OUT_CM || outp + outn > 2.0 * dut.OUT_CM + 1.0e-9
+          || outp + outn < 2.0 * dut.OUT_CM - 1.0e-9) begin
         errors++;
         $display("error: common mode %.6g, outputs %.6g and %.6g, against %.6g", vcm, outp, outn,
                  dut.OUT_CM);

@@ -10,7 +10,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = (("rctyp", None), ("rclow", "low"), ("rchigh", "high"))
 TEMPS = (("cold", 0), ("hot", 105))
 SUPPLIES = (1.62, 1.98)
-BENCHES = ("ac", "tone", "cmfb", "noise", "startup")
+BENCHES = ("ac", "tone", "cmfb", "noise", "startup", "model")
 ROWS = ("signoff/heir_biquad.limits.toml", "signoff/heir_biquad.toml")
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 
@@ -49,10 +49,15 @@ def bounds():
     return limits
 
 
+def logs(folder):
+    """A command bench's log, else the deck's and its post-processor's."""
+    return ("command.log",) if (folder / "command.log.cmd").is_file() else ("run.log", "post.log")
+
+
 def figures(folder):
-    """Every 'name = number' line of a run's deck and post logs, in order."""
+    """Every 'name = number' line of a run's logs, in order."""
     found = []
-    for log in ("run.log", "post.log"):
+    for log in logs(folder):
         path = folder / log
         if not path.is_file():
             raise SystemExit(f"crossings: {path} is missing")
@@ -79,7 +84,7 @@ def report(run_dir, sim_log, netlist):
         for folder in folders:
             corner = folder.name
             values = figures(folder)
-            post = (folder / "post.log").read_text(errors="replace").strip().splitlines()
+            post = (folder / logs(folder)[-1]).read_text(errors="replace").strip().splitlines()
             if post and not FIGURE.match(post[-1]):
                 misses.append(f"{bench} at {corner}: {post[-1].strip()}")
             elif not values:

@@ -63,3 +63,17 @@ def test_report_refuses_missing_and_garbled_runs(tmp_path, grid):
     (tmp_path / "spec" / "ac" / "x_tt_rctyp_cold_1v98" / "post.log").write_text("")
     with pytest.raises(SystemExit):
         crossings.report(tmp_path, log, "schematic")
+
+
+def test_report_reads_a_command_bench(tmp_path, grid, monkeypatch):
+    monkeypatch.setattr(crossings, "BENCHES", ("model",))
+    for corner, error in (("x_tt_rctyp_cold_1v62", 0.2), ("x_tt_rctyp_cold_1v98", 3.5)):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log.cmd").write_text("python3 benches/model.py\n")
+        (folder / "command.log").write_text(f"fc_error_pct = {error}\nmodel_q = 0.7\n")
+    log = tmp_path / "sim.log"
+    log.write_text("row model_fc, missed\n")
+    text = crossings.report(tmp_path, log, "extracted")
+    assert "- model at x_tt_rctyp_cold_1v98: fc_error_pct = 3.5 misses row model_fc" in text
+    assert text.count("misses row") == 1

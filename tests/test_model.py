@@ -287,3 +287,24 @@ def test_model_noise_does_not_follow_the_step(ideal_run):
         step, samples = read_noise_record(folder / f"noise_{name}.txt")
         assert step == pytest.approx({"main": 1e-9, "fine": 0.25e-9}[name])
         assert hm.band_rms(samples, step, *BAND) * 1e6 == pytest.approx(150.0, rel=0.05)
+
+
+def test_unknown_trim_code_is_reported_once(tmp_path):
+    top = tmp_path / "unknown_trim.sv"
+    top.write_text("""`timescale 1ns / 1ps
+module unknown_trim;
+  real level = 0.9;
+  real outp, outn, vcm;
+  logic [2:0] trim = 3'b1x0;
+  heir_biquad #(.NOISE(1'b0)) dut (.inp(level), .inn(level), .trim(trim), .outp(outp), .outn(outn), .vcm(vcm));
+  initial begin
+    #10.5;
+    $display("w0 = %g", dut.w0);
+    $finish;
+  end
+endmodule
+""")
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(tmp_path / "sim"), str(SOURCES[0]), str(top)], check=True)
+    log = subprocess.run([tool("vvp"), "-n", "sim"], capture_output=True, text=True, cwd=tmp_path).stdout
+    assert log.count("trim code 1x0 is unknown") == 1
+    assert "w0 = 6.28319e+07" in log

@@ -10,3 +10,8 @@ figure = "ac.q"
 min = 0.69
 max = 0.73
 corners = ["tt"]
+
+[[spec]]
+name = "model_fc"
+figure = "model.fc_error_pct"
+max = 3.0
