@@ -138,8 +138,9 @@ percent of the 1.62 V figure (supply bench).
 
 .. include:: datasheet/supply.rst
 
-At ss_rclow_hot the low-supply end leaves the gm cells' loads and the wide core device's
-cascode close to triode, so the term there is the filter's own and not the bias core's.
+Most of the term at ss_rclow_hot is the filter's own and not the bias core's. A diagnostic
+run with an ideal cascode on the core's wide device still gave 3.4% there, and at 1.62 V
+the gm cells' loads sit only 0.13 V above Vdsat (doc/failures.rst).
 
 Noise
 =====
@@ -237,12 +238,13 @@ against the transistors' at each code, and its noise.
 
 .. include:: datasheet/model.rst
 
-The model's -3 dB frequency sits 0.01 to 0.22% below the transistors'. Part of that is the
-trapezoidal rule's frequency warping at a 1 ns step (0.03% at 10 MHz, 0.1% at 17 MHz), and
-the rest comes from interpolating the two responses between points about 6% apart. The
-noise figures are one fixed-seed draw of 200 us. Other seeds at tt (3 to 10) give 158.9 to
-162.3 uV against the 161.1 uV of the transistors, so the error of about -2% at every corner
-is that draw's and not a bias. At the 60 crossings of ``make crossings`` (extracted core,
+The model's -3 dB frequency sits 0.01 to 0.22% below the transistors'. The trapezoidal
+rule's frequency warping at a 1 ns step accounts for 0.03% at 10 MHz and 0.1% at 17 MHz
+(worked out from tan(pi f T) / (pi f T), not simulated), and the rest comes from
+interpolating the two responses between points about 6% apart. The noise figures are one
+fixed-seed draw of 200 us. The noise testbench run by hand at tt with seeds 3 to 10 gave
+158.9 to 162.3 uV against the 161.1 uV of the transistors, so the error of about -2% at
+every corner is that draw's and not a bias. At the 60 crossings of ``make crossings`` (extracted core,
 doc/crossings.rst) the model's corner frequency is within 0.01 to 0.22% of the transistors'
 at every code, and its noise within -1.7 to -2.0%.
 

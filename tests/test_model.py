@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import shutil
 import subprocess
@@ -16,9 +17,12 @@ import model_params as mp  # noqa: E402
 from heir_measure import MeasureError  # noqa: E402
 from waves import read_noise_record, read_tone_table  # noqa: E402
 
-SOURCES = [ROOT / "model" / f"{name}.sv" for name in
-           ("heir_biquad", "heir_biquad_noise_record", "heir_biquad_tone_tb", "heir_biquad_noise_tb")]
-BENCHES = ("heir_biquad_tone_tb", "heir_biquad_noise_tb")
+# the model bench's own source list and testbench names
+bench_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(bench_spec)
+bench_spec.loader.exec_module(model_bench)
+SOURCES = model_bench.MODEL_SOURCES
+BENCHES = model_bench.MODEL_BENCHES
 IDEAL = CASES / "model_ideal.svh"
 BAND = (1e3, 20e6)
 
