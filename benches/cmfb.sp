@@ -11,18 +11,19 @@ vload load 0 {vdd}
 rtrim2 vdd trim2 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+rth th 0 1k
 
 rsourcep vcm inp 2k
 rsourcen vcm inn 2k
 
 * node 1 loop broken, node 2 loop closed
-xdut1 inp inn outp1 outn1 vcm trim2 trim1 trim0 vdd 0 a1 b1 loop2 loop2 heir_biquad_open
+xdut1 inp inn outp1 outn1 vcm trim2 trim1 trim0 th vdd 0 a1 b1 loop2 loop2 heir_biquad_open
 xload1 outp1 outn1 load 0 adc_load
 vx1 b1 a1 dc 0 ac 1
 ix1 0 a1 dc 0 ac 0
 
 * node 2 loop broken, node 1 loop closed
-xdut2 inp2 inn2 outp2 outn2 vcm2 trim2 trim1 trim0 vdd2 0 loop1 loop1 a2 b2 heir_biquad_open
+xdut2 inp2 inn2 outp2 outn2 vcm2 trim2 trim1 trim0 th vdd2 0 loop1 loop1 a2 b2 heir_biquad_open
 xload2 outp2 outn2 load 0 adc_load
 rsourcep2 vcm2 inp2 2k
 rsourcen2 vcm2 inn2 2k

@@ -14,6 +14,7 @@ xvcm vcm vbn vdd 0 heir_vcm
 rtrim2 vdd trim2 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+rth th 0 1k
 
 rsourcep vcm inp 2k
 rsourcen vcm inn 2k
@@ -21,18 +22,18 @@ rsourcen vcm inn 2k
 xdut inp inn outp outn vbp vbn loop_in vdd 0 heir_gm
 xsense outp outn vcm loop_out vbn vdd 0 heir_cmfb
 xload outp outn load 0 adc_load
-xcp1 outp trim2 trim1 trim0 vdd 0 heir_cap
-xcp2 outp trim2 trim1 trim0 vdd 0 heir_cap
-xcp3 outp trim2 trim1 trim0 vdd 0 heir_cap
-xcp4 outp trim2 trim1 trim0 vdd 0 heir_cap
-xcp5 outp trim2 trim1 trim0 vdd 0 heir_cap
-xcp6 outp trim2 trim1 trim0 vdd 0 heir_cap
-xcn1 outn trim2 trim1 trim0 vdd 0 heir_cap
-xcn2 outn trim2 trim1 trim0 vdd 0 heir_cap
-xcn3 outn trim2 trim1 trim0 vdd 0 heir_cap
-xcn4 outn trim2 trim1 trim0 vdd 0 heir_cap
-xcn5 outn trim2 trim1 trim0 vdd 0 heir_cap
-xcn6 outn trim2 trim1 trim0 vdd 0 heir_cap
+xcp1 outp trim2 trim1 trim0 th vdd 0 heir_cap
+xcp2 outp trim2 trim1 trim0 th vdd 0 heir_cap
+xcp3 outp trim2 trim1 trim0 th vdd 0 heir_cap
+xcp4 outp trim2 trim1 trim0 th vdd 0 heir_cap
+xcp5 outp trim2 trim1 trim0 th vdd 0 heir_cap
+xcp6 outp trim2 trim1 trim0 th vdd 0 heir_cap
+xcn1 outn trim2 trim1 trim0 th vdd 0 heir_cap
+xcn2 outn trim2 trim1 trim0 th vdd 0 heir_cap
+xcn3 outn trim2 trim1 trim0 th vdd 0 heir_cap
+xcn4 outn trim2 trim1 trim0 th vdd 0 heir_cap
+xcn5 outn trim2 trim1 trim0 th vdd 0 heir_cap
+xcn6 outn trim2 trim1 trim0 th vdd 0 heir_cap
 
 * double-injection probe from the cmfb output into the controlled loads
 vx loop_in loop_out dc 0 ac 1

@@ -8,13 +8,14 @@ rsupply supply vdd 1
 rtrim2 vdd trim2 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+rth th 0 1k
 
 vsourcep sourcep vcm dc 0 ac 0.5
 vsourcen sourcen vcm dc 0 ac 0.5 180
 rsourcep sourcep inp 2k
 rsourcen sourcen inn 2k
 
-xdut inp inn outp outn vcm trim2 trim1 trim0 vdd 0 heir_biquad
+xdut inp inn outp outn vcm trim2 trim1 trim0 th vdd 0 heir_biquad
 vload load 0 {vdd}
 xload outp outn load 0 adc_load
 

@@ -9,12 +9,13 @@ vload load 0 {vdd}
 rtrim2 vdd trim2 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+rth th 0 1k
 
 vsourcep sourcep vcm dc 0 ac 1
 rsourcep sourcep inp 2k
 rsourcen vcm inn 2k
 
-xdut inp inn outp outn vcm trim2 trim1 trim0 vdd 0 heir_biquad
+xdut inp inn outp outn vcm trim2 trim1 trim0 th vdd 0 heir_biquad
 xload outp outn load 0 adc_load
 
 * supply current, to refuse a run whose bias core sits at zero current

@@ -9,13 +9,14 @@ vload load 0 pwl(0 0 1u {vdd})
 rtrim2 vdd trim2 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+rth th 0 1k
 
 vsourcep sourcep vcm sin(0 0.05 1meg)
 vsourcen sourcen vcm sin(0 -0.05 1meg)
 rsourcep sourcep inp 2k
 rsourcen sourcen inn 2k
 
-xdut inp inn outp outn vcm trim2 trim1 trim0 vdd 0 heir_biquad
+xdut inp inn outp outn vcm trim2 trim1 trim0 th vdd 0 heir_biquad
 xload outp outn load 0 adc_load
 
 .control

@@ -12,13 +12,15 @@ rhigh1 vdd trim1 1g
 rlow1 trim1 0 1k
 rhigh0 vdd trim0 1g
 rlow0 trim0 0 1k
+rhighh vdd th 1g
+rlowh th 0 1k
 
 vsourcep sourcep vcm dc 0 ac 0.5
 vsourcen sourcen vcm dc 0 ac 0.5 180
 rsourcep sourcep inp 2k
 rsourcen sourcen inn 2k
 
-xdut inp inn outp outn vcm trim2 trim1 trim0 vdd 0 heir_biquad
+xdut inp inn outp outn vcm trim2 trim1 trim0 th vdd 0 heir_biquad
 vload load 0 {vdd}
 xload outp outn load 0 adc_load
 
@@ -113,5 +115,88 @@ alter rlow0 1g
 ac dec 40 100k 100meg
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 wrdata trim_c7.txt h
+
+* the same codes with the half unit in, as the power-on search tries them
+alter rhighh 1k
+alter rlowh 1g
+alter rhigh2 1g
+alter rlow2 1k
+alter rhigh1 1g
+alter rlow1 1k
+alter rhigh0 1g
+alter rlow0 1k
+ac dec 40 100k 100meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata trim_h0.txt h
+
+alter rhigh2 1g
+alter rlow2 1k
+alter rhigh1 1g
+alter rlow1 1k
+alter rhigh0 1k
+alter rlow0 1g
+ac dec 40 100k 100meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata trim_h1.txt h
+
+alter rhigh2 1g
+alter rlow2 1k
+alter rhigh1 1k
+alter rlow1 1g
+alter rhigh0 1g
+alter rlow0 1k
+ac dec 40 100k 100meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata trim_h2.txt h
+
+alter rhigh2 1g
+alter rlow2 1k
+alter rhigh1 1k
+alter rlow1 1g
+alter rhigh0 1k
+alter rlow0 1g
+ac dec 40 100k 100meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata trim_h3.txt h
+
+alter rhigh2 1k
+alter rlow2 1g
+alter rhigh1 1g
+alter rlow1 1k
+alter rhigh0 1g
+alter rlow0 1k
+ac dec 40 100k 100meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata trim_h4.txt h
+
+alter rhigh2 1k
+alter rlow2 1g
+alter rhigh1 1g
+alter rlow1 1k
+alter rhigh0 1k
+alter rlow0 1g
+ac dec 40 100k 100meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata trim_h5.txt h
+
+alter rhigh2 1k
+alter rlow2 1g
+alter rhigh1 1k
+alter rlow1 1g
+alter rhigh0 1g
+alter rlow0 1k
+ac dec 40 100k 100meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata trim_h6.txt h
+
+alter rhigh2 1k
+alter rlow2 1g
+alter rhigh1 1k
+alter rlow1 1g
+alter rhigh0 1k
+alter rlow0 1g
+ac dec 40 100k 100meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata trim_h7.txt h
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt heir_biquad_open inp inn outp outn vcm trim2 trim1 trim0 vdd vss
+.subckt heir_biquad_open inp inn outp outn vcm trim2 trim1 trim0 th vdd vss
 + cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=3.02 node1_trim_w=6.12
 
 * node 1's capacitor cells take the unit sizes above, tuned for a flat q over the trim
@@ -11,33 +11,33 @@ xg1 inp inn n1p n1n vbp vbn cmfb1_in vdd vss heir_gm
 xg2 outn outp n1p n1n vbp vbn cmfb1_in vdd vss heir_gm
 xgq n1n n1p n1p n1n vbp vbn cmfb1_in vdd vss heir_gm
 xcmfb1 n1p n1n vcm cmfb1_out vbn vdd vss heir_cmfb
-xc1p1 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
-xc1p2 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
-xc1p3 n1p trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
-xc1n1 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
-xc1n2 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
-xc1n3 n1n trim2 trim1 trim0 vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1p1 n1p trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1p2 n1p trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1p3 n1p trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1n1 n1n trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1n2 n1n trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc1n3 n1n trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
 
 * second integrator (node 2): six capacitor cells to node 1's three, so that the
 * trim units keep the 1:2 ratio of the node totals
 xg3 n1p n1n outp outn vbp vbn cmfb2_in vdd vss heir_gm
 xcmfb2 outp outn vcm cmfb2_out vbn vdd vss heir_cmfb
-xc2p1 outp trim2 trim1 trim0 vdd vss heir_cap
-xc2p2 outp trim2 trim1 trim0 vdd vss heir_cap
-xc2p3 outp trim2 trim1 trim0 vdd vss heir_cap
-xc2p4 outp trim2 trim1 trim0 vdd vss heir_cap
-xc2p5 outp trim2 trim1 trim0 vdd vss heir_cap
-xc2p6 outp trim2 trim1 trim0 vdd vss heir_cap
-xc2n1 outn trim2 trim1 trim0 vdd vss heir_cap
-xc2n2 outn trim2 trim1 trim0 vdd vss heir_cap
-xc2n3 outn trim2 trim1 trim0 vdd vss heir_cap
-xc2n4 outn trim2 trim1 trim0 vdd vss heir_cap
-xc2n5 outn trim2 trim1 trim0 vdd vss heir_cap
-xc2n6 outn trim2 trim1 trim0 vdd vss heir_cap
+xc2p1 outp trim2 trim1 trim0 th vdd vss heir_cap
+xc2p2 outp trim2 trim1 trim0 th vdd vss heir_cap
+xc2p3 outp trim2 trim1 trim0 th vdd vss heir_cap
+xc2p4 outp trim2 trim1 trim0 th vdd vss heir_cap
+xc2p5 outp trim2 trim1 trim0 th vdd vss heir_cap
+xc2p6 outp trim2 trim1 trim0 th vdd vss heir_cap
+xc2n1 outn trim2 trim1 trim0 th vdd vss heir_cap
+xc2n2 outn trim2 trim1 trim0 th vdd vss heir_cap
+xc2n3 outn trim2 trim1 trim0 th vdd vss heir_cap
+xc2n4 outn trim2 trim1 trim0 th vdd vss heir_cap
+xc2n5 outn trim2 trim1 trim0 th vdd vss heir_cap
+xc2n6 outn trim2 trim1 trim0 th vdd vss heir_cap
 
 .ends heir_biquad_open
 
 * the product: both common-mode loops closed
-.subckt heir_biquad inp inn outp outn vcm trim2 trim1 trim0 vdd vss
-xcore inp inn outp outn vcm trim2 trim1 trim0 vdd vss vcmfb1 vcmfb1 vcmfb2 vcmfb2 heir_biquad_open
+.subckt heir_biquad inp inn outp outn vcm trim2 trim1 trim0 th vdd vss
+xcore inp inn outp outn vcm trim2 trim1 trim0 th vdd vss vcmfb1 vcmfb1 vcmfb2 vcmfb2 heir_biquad_open
 .ends heir_biquad

@@ -1,4 +1,4 @@
-.subckt heir_cap top t2 t1 t0 vdd vss fixed_w=5.80 trim_w=5.97
+.subckt heir_cap top t2 t1 t0 th vdd vss fixed_w=5.80 trim_w=5.97
 
 * fixed part; bottom plates on vss keep their substrate capacitance off the node.
 * node 1's cells take a smaller fixed part so that both nodes switch the same
@@ -21,10 +21,16 @@ xtrim2_2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
 xtrim2_3 top bottom2 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
 xtrim2_4 top bottom2 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
 
+* half unit for the power-on search, in while th is high, so that a trial code
+* sits at the capacitance midpoint between it and the code below. the length
+* halves the unit's area inside the mim edge.
+xhalf top bottomh sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={(trim_w+0.15)/2}
+
 * switches scaled with the bit, zero of each unit near 2 ghz
 xswitch0 bottom0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswitch1 bottom1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswitch2 bottom2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitchh bottomh th vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bit inverters
 xinvn0 gate0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -39,5 +45,6 @@ cwtop top vss 20f
 cwbottom0 bottom0 vss 5f
 cwbottom1 bottom1 vss 5f
 cwbottom2 bottom2 vss 5f
+cwbottomh bottomh vss 5f
 
 .ends heir_cap

@@ -76,8 +76,11 @@ def post_trim(folder):
     responses = {code: _transfer(folder / f"trim_c{code}.txt") for code in TRIM_CODES}
     fc = {code: hm.corner_frequency(*responses[code]) for code in TRIM_CODES}
     q = {code: hm.quality_factor(*responses[code]) for code in TRIM_CODES}
+    halves = {code: _transfer(folder / f"trim_h{code}.txt") for code in TRIM_CODES}
     return (supply + [(f"fc_mhz_c{code}", fc[code] / 1e6) for code in TRIM_CODES]
             + [(f"q_c{code}", q[code]) for code in TRIM_CODES]
+            + [(f"fc_mhz_h{code}", hm.corner_frequency(*halves[code]) / 1e6) for code in TRIM_CODES]
+            + [(f"q_h{code}", hm.quality_factor(*halves[code])) for code in TRIM_CODES]
             + [("q", q[code]) for code in TRIM_CODES]
             + [("step_max_pct", hm.trim_steps(fc)),
                ("reach_up", hm.trim_reach(fc, 7)),

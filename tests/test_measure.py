@@ -479,6 +479,7 @@ def test_post_trim(tmp_path):
     write_bias(tmp_path, ["supply_ua = 400"])
     for code, f0 in enumerate(TRIM_RISING):
         write_wrdata(tmp_path / f"trim_c{code}.txt", "frequency", FREQ, {"h": lowpass(FREQ, f0 * 1e6, 1 / math.sqrt(2))})
+        write_wrdata(tmp_path / f"trim_h{code}.txt", "frequency", FREQ, {"h": lowpass(FREQ, 0.95 * f0 * 1e6, 1 / math.sqrt(2))})
     figures = post_ok("trim", tmp_path)
     assert [value for name, value in figures if name == "q"] == pytest.approx([1 / math.sqrt(2)] * 8, rel=1e-3)
     figures = dict(figures)
@@ -486,6 +487,12 @@ def test_post_trim(tmp_path):
     assert figures["step_max_pct"] == pytest.approx(10.0, abs=0.1)
     assert figures["reach_up"] == pytest.approx(1.12, rel=1e-3)
     assert figures["reach_down"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["fc_mhz_h3"] == pytest.approx(0.95 * 9.6, rel=1e-3)
+    assert figures["q_h3"] == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    (tmp_path / "trim_h7.txt").unlink()
+    post_fails("trim", tmp_path)
+    write_wrdata(tmp_path / "trim_h7.txt", "frequency", FREQ, {"h": lowpass(FREQ, 12e6, 0.7)})
+    post_ok("trim", tmp_path)
     (tmp_path / "trim_c7.txt").write_text("garbled\n")
     post_fails("trim", tmp_path)
 
