@@ -33,7 +33,7 @@ capacitance of each node, the transfer function is
 .. math::
 
    H(s) = \frac{g_m^2}{C_1 C_2 s^2 + g_m C_2 s + g_m^2},
-   \qquad \omega_0 = \frac{g_m}{\sqrt{C_1 C_2}}, \qquad Q = \sqrt{\frac{C_2}{C_1}}
+   \qquad \omega_0 = \frac{g_m}{\sqrt{C_1 C_2}}, \qquad Q = \sqrt{\frac{C_1}{C_2}}
 
 and C2 is close to twice C1, so Q is close to 0.707. Because gm is a fixed multiple of 1/R,
 the corner frequency is proportional to 1/(R C).
