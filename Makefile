@@ -7,7 +7,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all setup build gds test unit signoff sim trim headroom crossings model-params datasheet clean
+.PHONY: all setup build gds test unit signoff sim trim headroom crossings model-params datasheet flow clean
 
 all: build
 
@@ -65,6 +65,14 @@ model-params:
 datasheet:
 	$(PYTHON) doc/plot_datasheet.py build/signoff/heir_biquad doc
 	$(PYTHON) doc/datasheet_tables.py build/signoff/heir_biquad build/signoff/heir_core doc/datasheet
+
+# the search logic through the stock OpenROAD flow, and its picture
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+FLOW_GDS := build/flow/results/sky130hd/heir_trim_search/base/6_final.gds
+
+flow:
+	flow/run.sh
+	$(LAYOUT_PYTHON) doc/plot_layout.py $(FLOW_GDS) doc/heir_trim_search_layout.png --cell heir_trim_search --width 600 --routed
 
 clean:
 	rm -rf build

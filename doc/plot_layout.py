@@ -1,4 +1,4 @@
-"""PNG of a drawn cell: python3 doc/plot_layout.py GDS PNG [--cell NAME] [--width PX]"""
+"""PNG of a drawn cell: python3 doc/plot_layout.py GDS PNG [--cell NAME] [--width PX] [--routed]"""
 
 import argparse
 import os
@@ -13,6 +13,10 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (
          (69, 20), (69, 44), (70, 20), (67, 5), (68, 5), (69, 5), (70, 5), (68, 16), (69, 16), (70, 16),
          (70, 44), (71, 20), (71, 16), (89, 44)}
 
+# a routed block shows its wiring over the cell rows
+ROUTED = {(64, 20), (67, 20), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (71, 44),
+          (72, 20)}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -20,6 +24,7 @@ def main(argv=None):
     parser.add_argument("png", type=Path)
     parser.add_argument("--cell", help="cell to draw (default: the GDS file's name, else its top cell)")
     parser.add_argument("--width", type=int, default=900, help="image width in pixels")
+    parser.add_argument("--routed", action="store_true", help="wiring only, without text or stipples")
     parser.add_argument("--lyp", type=Path, default=Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     args = parser.parse_args(argv)
 
@@ -28,6 +33,9 @@ def main(argv=None):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("default-text-size", "0.6")
+    if args.routed:
+        view.set_config("text-visible", "false")
+        view.set_config("no-stipple", "true")
     index = view.load_layout(str(args.gds), True)
     layout = view.cellview(index).layout()
     name = args.cell or args.gds.stem
@@ -39,10 +47,11 @@ def main(argv=None):
         view.load_layer_props(str(args.lyp))
     else:
         view.add_missing_layers()
+    shown = ROUTED if args.routed else SHOWN
     it = view.begin_layers()
     while not it.at_end():
         node = it.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        node.visible = (node.source_layer, node.source_datatype) in shown
         it.next()
     view.max_hier()
     view.zoom_fit()
