@@ -16,7 +16,12 @@ vsourcen sourcen vcm sin(0 -0.05 1meg)
 rsourcep sourcep inp 2k
 rsourcen sourcen inn 2k
 
-xdut inp inn outp outn vcm trim2 trim1 trim0 th vdd 0 heir_biquad
+* search detector off, its outputs loaded by the logic's inputs
+rslicer_en slicer_en 0 1k
+cref ref_clk 0 5f
+clead lead 0 5f
+
+xdut inp inn outp outn vcm trim2 trim1 trim0 th slicer_en ref_clk lead vdd 0 heir_biquad
 xload outp outn load 0 adc_load
 
 .control

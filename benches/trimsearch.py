@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """The whole filter trims itself against the reference tone at one corner.
 
-One ngspice run holds the search transient, with the logic in Icarus through d_cosim, and
-then the ac runs at every static code and trial state, so that every figure comes from
-one mismatch draw.
+The search transient runs with the logic in Icarus through d_cosim. The ac runs at every
+static code and trial state follow in a second deck, the same netlist with the logic and
+its bridges left out, because a d_cosim instance cannot be run twice. Mixed-signal
+instances draw no mismatch, so both decks draw the same sample.
 """
 
 import os
@@ -26,8 +27,9 @@ TONE_HZ = 10.3e6
 TONE_VPP = 0.2
 TARGET_HZ = 10e6
 T_RELEASE = 2e-6
-T_STOP = 13e-6
 MIN_SUPPLY_UA = 100.0
+LOGIC_INSTANCES = ("asense", "asearch", "adrive")
+LOGIC_MODELS = ("sense", "search", "drive")
 LOGIC = [ROOT / "benches" / "heir_trim_search_cosim.sv", ROOT / "rtl" / "heir_trim_search.sv"]
 
 
@@ -38,14 +40,50 @@ def compile_logic(work):
         raise BenchError(f"iverilog printed warnings, see {log}")
 
 
-def simulate(work, header, netlist, tone_vpp):
-    deck = compose(ROOT / "benches" / "trimsearch.sp", header, netlist).splitlines()
-    deck.insert(3, f".param tone_hz={TONE_HZ:.6g} tone_vpp={tone_vpp:.6g} t_release={T_RELEASE:.6g} t_stop={T_STOP:.6g}")
-    (work / "trimsearch.sp").write_text("\n".join(deck) + "\n")
-    log = work / "trimsearch.log"
-    text = run(["ngspice", "-b", "trimsearch.sp"], log, work)
+def static_deck(lines):
+    """The search deck's netlist without the logic, and ac at every code and trial state."""
+    out = []
+    for line in lines:
+        words = line.lower().split()
+        if words and words[0] == ".control":
+            break
+        if words and words[0] in ("vsupply", "vload"):
+            line = f"{words[0]} {words[1]} 0 {{vdd}}"
+        if words and (words[0] in LOGIC_INSTANCES or words[0] == "cdone"
+                      or (words[0] == ".model" and words[1] in LOGIC_MODELS)):
+            continue
+        out.append(line)
+    out += [".control", "set num_threads=1"]
+    out += [f"alter {name} 1g" for name in ("rdrive2", "rdrive1", "rdrive0", "rdriveh", "rdrive_en")]
+    out += ["alter rlow_en 1k", "op", "let supply_ua = -1e6 * i(vsupply)", 'echo "supply_ua = $&supply_ua" > bias.txt',
+            "save v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.n1p) v(xdut.xcore.n1n)",
+            "set wr_singlescale", "set wr_vecnames"]
+    for half in (0, 1):
+        out += [f"alter rhighh {'1k' if half else '1g'}", f"alter rlowh {'1g' if half else '1k'}"]
+        for code in search.CODES:
+            for bit in (2, 1, 0):
+                high = code >> bit & 1
+                out += [f"alter rhigh{bit} {'1k' if high else '1g'}", f"alter rlow{bit} {'1g' if high else '1k'}"]
+            out += ["ac dec 40 100k 100meg",
+                    "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+                    "let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))",
+                    f"wrdata ac_{'h' if half else 'c'}{code}.txt h band"]
+    return out + [".endc", ".end"]
+
+
+def ngspice(work, name, lines):
+    (work / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    log = work / f"{name}.log"
+    text = run(["ngspice", "-b", f"{name}.sp"], log, work)
     if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice reported an error, see {log}")
+
+
+def simulate(work, header, netlist, tone_vpp):
+    deck = compose(ROOT / "benches" / "trimsearch.sp", header, netlist).splitlines()
+    deck.insert(3, f".param tone_hz={TONE_HZ:.6g} tone_vpp={tone_vpp:.6g} t_release={T_RELEASE:.6g}")
+    ngspice(work, "search", deck)
+    ngspice(work, "static", static_deck(deck))
     supply = read_assignments(work / "bias.txt")
     hm.check_supply([value for key, value in supply.items() if key == "supply_ua"], MIN_SUPPLY_UA)
 

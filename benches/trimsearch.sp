@@ -1,4 +1,4 @@
-* heir_biquad trims itself against a reference tone from its supply ramp, then runs ac at every static code and trial state
+* heir_biquad trims itself against a reference tone from its supply ramp
 .include ../cells/heir_biquad.sp
 .include load.sp
 
@@ -40,7 +40,7 @@ adrive [dtrim2 dtrim1 dtrim0 dhalf dslicer_en ddone] [drive2 drive1 drive0 drive
 cdone done 0 5f
 
 * each capacitor pin takes the logic's output through a driver's 1 kohm; the ac runs
-* open it and pull the pin to a rail
+* drop the logic and pull the pin to a rail instead
 rdrive2 drive2 trim2 1k
 rhigh2 vdd trim2 1g
 rlow2 trim2 0 1g
@@ -58,203 +58,9 @@ rlow_en slicer_en 0 1g
 
 .control
 save v(vdd) v(done) v(trim2) v(trim1) v(trim0) v(th) v(slicer_en) v(ref_clk) v(lead) v(xdut.xcore.node1_clk)
-tran 0.1n {t_stop} 0 0.25n
+tran 0.1n 13u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata search.txt v(vdd) v(done) v(trim2) v(trim1) v(trim0) v(th) v(slicer_en) v(ref_clk) v(lead) v(xdut.xcore.node1_clk)
-
-* static pins: the logic cut off, slicers off
-alter rdrive2 1g
-alter rdrive1 1g
-alter rdrive0 1g
-alter rdriveh 1g
-alter rdrive_en 1g
-alter rlow_en 1k
-op
-let supply_ua = -1e6 * i(vsupply)
-echo "supply_ua = $&supply_ua" > bias.txt
-
-save v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.n1p) v(xdut.xcore.n1n)
-alter rhighh 1g
-alter rlowh 1k
-
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_c0.txt h band
-
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_c1.txt h band
-
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_c2.txt h band
-
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_c3.txt h band
-
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_c4.txt h band
-
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_c5.txt h band
-
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_c6.txt h band
-
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_c7.txt h band
-
-alter rhighh 1k
-alter rlowh 1g
-
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_h0.txt h band
-
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_h1.txt h band
-
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_h2.txt h band
-
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_h3.txt h band
-
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_h4.txt h band
-
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_h5.txt h band
-
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_h6.txt h band
-
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))
-wrdata ac_h7.txt h band
 .endc
 .end

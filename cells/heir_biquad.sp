@@ -1,10 +1,16 @@
-.subckt heir_biquad_open inp inn outp outn vcm trim2 trim1 trim0 th vdd vss
+.subckt heir_biquad_open inp inn outp outn vcm trim2 trim1 trim0 th slicer_en ref_clk lead vdd vss
 + cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=3.02 node1_trim_w=6.12
 
 * node 1's capacitor cells take the unit sizes above, tuned for a flat q over the trim
 
 xbias vdd vss vbp vbn heir_bias
 xvcm vcm vbn vdd vss heir_vcm
+
+* power-on search detector: the input pins and node 1 squared by identical slicers,
+* whose rising edges the arbiter orders
+xslice_in inp inn ref_clk slicer_en vbn vdd vss heir_slicer
+xslice_node1 n1p n1n node1_clk slicer_en vbn vdd vss heir_slicer
+xarbiter ref_clk node1_clk lead vdd vss heir_arbiter
 
 * first integrator (node 1): input, loop feedback and damping
 xg1 inp inn n1p n1n vbp vbn cmfb1_in vdd vss heir_gm
@@ -38,6 +44,6 @@ xc2n6 outn trim2 trim1 trim0 th vdd vss heir_cap
 .ends heir_biquad_open
 
 * the product: both common-mode loops closed
-.subckt heir_biquad inp inn outp outn vcm trim2 trim1 trim0 th vdd vss
-xcore inp inn outp outn vcm trim2 trim1 trim0 th vdd vss vcmfb1 vcmfb1 vcmfb2 vcmfb2 heir_biquad_open
+.subckt heir_biquad inp inn outp outn vcm trim2 trim1 trim0 th slicer_en ref_clk lead vdd vss
+xcore inp inn outp outn vcm trim2 trim1 trim0 th slicer_en ref_clk lead vdd vss vcmfb1 vcmfb1 vcmfb2 vcmfb2 heir_biquad_open
 .ends heir_biquad
