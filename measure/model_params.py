@@ -8,7 +8,8 @@ from pathlib import Path
 from heir_measure import MeasureError
 
 CODES = range(8)
-NAMES = (["GAIN"] + [f"W0_C{code}" for code in CODES] + [f"Q_C{code}" for code in CODES]
+# C: the code alone; H: the code with the half-LSB unit in
+NAMES = (["GAIN"] + [f"{name}_{state}{code}" for state in "CH" for name in ("W0", "Q") for code in CODES]
          + ["NOISE_UVRMS", "OUT_CM"])
 MACRO = "HEIR_BIQUAD_PARAMS"
 ASSIGNMENT = re.compile(r"\.(\w+)\(\s*([^()\s]+)\s*\)")

@@ -15,13 +15,15 @@ module heir_biquad_noise_record #(
 
   real quiet = IN_CM;
   logic [2:0] trim = 3'b100;
-  real outp, outn, vcm;
+  logic half = 1'b0;
+  real outp, outn, bandp, bandn, vcm;
 
   int errors = 0;
   bit done = 1'b0;
 
   heir_biquad #(`HEIR_BIQUAD_PARAMS, .STEP_NS(STEP_NS), .SEED(SEED)) dut (
-    .inp(quiet), .inn(quiet), .trim(trim), .outp(outp), .outn(outn), .vcm(vcm));
+    .inp(quiet), .inn(quiet), .trim(trim), .half(half), .outp(outp), .outn(outn), .bandp(bandp),
+    .bandn(bandn), .vcm(vcm));
 
   initial begin
     int fd, count;
@@ -39,7 +41,8 @@ module heir_biquad_noise_record #(
       sample = outp - outn;
       $fdisplay(fd, "%.9e", sample);
       sum_squares += sample * sample;
-      if (vcm != dut.OUT_CM)
+      if (vcm != dut.OUT_CM || bandp + bandn > 2.0 * dut.OUT_CM + 1.0e-9
+          || bandp + bandn < 2.0 * dut.OUT_CM - 1.0e-9)
         errors++;
       #(STEP_NS);
     end

@@ -20,16 +20,19 @@ module heir_biquad_tone_tb;
   real inp = IN_CM;
   real inn = IN_CM;
   logic [2:0] trim = 3'b100;
-  real outp, outn, vcm;
+  logic half = 1'b0;
+  real outp, outn, bandp, bandn, vcm;
 
   int errors = 0;
   int tones = 0;
 
   heir_biquad #(`HEIR_BIQUAD_PARAMS, .NOISE(1'b0), .STEP_NS(STEP_NS)) dut (
-    .inp(inp), .inn(inn), .trim(trim), .outp(outp), .outn(outn), .vcm(vcm));
+    .inp(inp), .inn(inn), .trim(trim), .half(half), .outp(outp), .outn(outn), .bandp(bandp),
+    .bandn(bandn), .vcm(vcm));
 
-  // relative distance of a measured response from the one the equations give
-  function automatic real response_error(input logic [2:0] code, input real freq,
+  // relative distance of a measured response, at the output or at node 1, from the one
+  // the equations give
+  function automatic real response_error(input logic [2:0] code, input real freq, input bit band,
                                          input real h_re, input real h_im);
     real w0, q, w, den_re, den_im, den, want_re, want_im;
     w0 = dut.w0_for(code);
@@ -38,8 +41,13 @@ module heir_biquad_tone_tb;
     den_re = w0 * w0 - w * w;
     den_im = w * w0 / q;
     den = den_re * den_re + den_im * den_im;
-    want_re = dut.GAIN * w0 * w0 * den_re / den;
-    want_im = -dut.GAIN * w0 * w0 * den_im / den;
+    if (band) begin
+      want_re = dut.GAIN * w * w0 / q * den_im / den;
+      want_im = dut.GAIN * w * w0 / q * den_re / den;
+    end else begin
+      want_re = dut.GAIN * w0 * w0 * den_re / den;
+      want_im = -dut.GAIN * w0 * w0 * den_im / den;
+    end
     return $sqrt(((h_re - want_re) ** 2 + (h_im - want_im) ** 2)
                  / (want_re * want_re + want_im * want_im));
   endfunction
@@ -49,6 +57,7 @@ module heir_biquad_tone_tb;
   task automatic measure_tone(input int fd, input logic [2:0] code, input int period_steps);
     real sine[], cosine[];
     real freq, vin, vout, in_re, in_im, out_re, out_im, h_re, h_im, magnitude;
+    real band_re, band_im, node_re, node_im;
     int window_steps, index;
 
     sine = new[period_steps];
@@ -63,6 +72,8 @@ module heir_biquad_tone_tb;
     in_im = 0.0;
     out_re = 0.0;
     out_im = 0.0;
+    band_re = 0.0;
+    band_im = 0.0;
 
     for (int k = 0; k < SETTLE_STEPS + window_steps; k++) begin
       index = (k + 1) % period_steps;
@@ -77,12 +88,18 @@ module heir_biquad_tone_tb;
         $display("error: common mode %.6g, outputs %.6g and %.6g, against %.6g", vcm, outp, outn,
                  dut.OUT_CM);
       end
+      if (bandp + bandn > 2.0 * dut.OUT_CM + 1.0e-9 || bandp + bandn < 2.0 * dut.OUT_CM - 1.0e-9) begin
+        errors++;
+        $display("error: node 1 outputs %.6g and %.6g about %.6g", bandp, bandn, dut.OUT_CM);
+      end
       if (k >= SETTLE_STEPS) begin
         vout = outp - outn;
         in_re += vin * cosine[index];
         in_im -= vin * sine[index];
         out_re += vout * cosine[index];
         out_im -= vout * sine[index];
+        band_re += (bandp - bandn) * cosine[index];
+        band_im -= (bandp - bandn) * sine[index];
       end
     end
 
@@ -91,10 +108,18 @@ module heir_biquad_tone_tb;
     h_im = (out_im * in_re - out_re * in_im) / magnitude;
     $fdisplay(fd, "%0d %.9e %.9e %.9e", code, freq, h_re, h_im);
 
-    if (response_error(code, freq, h_re, h_im) > TOLERANCE) begin
+    if (response_error(code, freq, 1'b0, h_re, h_im) > TOLERANCE) begin
       errors++;
       $display("error: code %b at %.4g Hz: response %.5g, %.5g is %.3g from the equations",
-               code, freq, h_re, h_im, response_error(code, freq, h_re, h_im));
+               code, freq, h_re, h_im, response_error(code, freq, 1'b0, h_re, h_im));
+    end
+
+    node_re = (band_re * in_re + band_im * in_im) / magnitude;
+    node_im = (band_im * in_re - band_re * in_im) / magnitude;
+    if (response_error(code, freq, 1'b1, node_re, node_im) > TOLERANCE) begin
+      errors++;
+      $display("error: code %b at %.4g Hz: node 1 response %.5g, %.5g is %.3g from the equations",
+               code, freq, node_re, node_im, response_error(code, freq, 1'b1, node_re, node_im));
     end
     tones++;
   endtask
