@@ -55,7 +55,7 @@ crossings:
 	$(PYTHON) sweep/crossings.py report $(CROSSING_RUN) build/crossings.log $(NETLIST) > doc/crossings/$(NETLIST).rst
 
 # every corner of the run; a corner with no file leaves its params_drift row unmeasured
-MODEL_CORNERS := tt ff_rchigh_hot ss_rclow_cold ff_rchigh_cold ss_rclow_hot ss_rchigh_hot sf_rclow_cold
+MODEL_CORNERS := tt ss_rchigh_hot sf_rclow_cold ff_rchigh_cold fs_rclow_hot
 
 model-params:
 	-signoff run signoff/heir_biquad.toml --only spec
