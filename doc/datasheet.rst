@@ -185,9 +185,15 @@ model/heir_biquad.sv is a real-number model with the filter's pins (supplies asi
    * - trim
      - input logic [2:0]
      - Trim code, trim[2] is trim2
+   * - half
+     - input logic
+     - Half-LSB unit in, as the power-on search sets it during its trials
    * - outp, outn
      - output real
      - Output voltages, OUT_CM plus and minus half the differential output
+   * - bandp, bandn
+     - output real
+     - Node 1 (the band-pass node), OUT_CM plus and minus half of v1 / Q
    * - vcm
      - output real
      - OUT_CM
@@ -200,7 +206,7 @@ It integrates the filter's two-integrator loop,
    \qquad \frac{dv_{out}}{dt} = \omega_0 v_1
 
 with the trapezoidal rule every STEP_NS (1 ns by default), taking w0 and Q of the present
-trim code. e is seeded white noise whose density is set so that the output carries
+trim code and half unit. v1 is Q times node 1's voltage, so node 1 equals K v_in in phase at w0. e is seeded white noise whose density is set so that the output carries
 NOISE_UVRMS rms from 1 kHz to 20 MHz at code 100, whatever the step. NOISE = 0 turns it
 off and SEED selects the draw.
 
@@ -215,6 +221,8 @@ off and SEED selects the draw.
      - w0 (rad/s) at each trim code, placed so that the -3 dB frequency equals the transistors'
    * - Q_C0 to Q_C7
      - Q at each trim code, from the transistors' gain where their phase crosses -90 degrees
+   * - W0_H0 to W0_H7, Q_H0 to Q_H7
+     - w0 and Q at each trim code with the half unit in, fitted in the same way
    * - NOISE_UVRMS
      - Differential output noise (uV rms, 1 kHz to 20 MHz) at code 100, from .noise
    * - OUT_CM
@@ -230,8 +238,8 @@ params_drift row when the circuit has moved more than 1% from a committed file.
 
 The model bench runs the trim and noise testbenches on the corner's netlist, writes the
 parameters, and runs the model in Icarus around two self-checking testbenches. One applies
-61 tones at each code, from 100 kHz and then 40 a decade from 1 to 30 MHz, and checks each
-response against the equations within 2%. The other records the noise at steps of 1 and
+61 tones at each code, from 100 kHz and then 40 a decade from 1 to 30 MHz, and checks the
+response at the output and at node 1 against the equations within 2%. The other records the noise at steps of 1 and
 0.25 ns. The model's corner frequency, Q and gain are then measured from its tones with the
 same code that measures the transistors. The table gives the model's corner frequency
 against the transistors' at each code, and its noise.

@@ -2,9 +2,9 @@
 
 // Slicer on a sampled differential level. Each crossing of the offset is placed between
 // the two samples that straddle it by linear interpolation, and the output switches at
-// that time plus delay_ns plus LATENCY_NS. The crossing is only seen one sample after it
-// happens, so every slicer model carries the same LATENCY_NS; it cancels at the arbiter
-// and only shifts the clock.
+// that time plus delay_ns plus LATENCY_NS. A crossing is only seen a sample after it
+// happens, so every slicer model carries the same LATENCY_NS, which cancels at the
+// arbiter and only shifts the clock.
 module heir_slicer_model #(
   parameter real LATENCY_NS = 1.0
 ) (

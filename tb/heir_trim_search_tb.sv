@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Search logic around the real-number model. Needs `HEIR_BIQUAD_PARAMS from a parameter
-// file compiled ahead of this one; +corner=NAME labels the report.
+// file compiled ahead of this one, and +corner=NAME labels the report.
 module heir_trim_search_tb;
 
   localparam real STEP_NS = 0.25;
@@ -76,8 +76,8 @@ module heir_trim_search_tb;
     .clk(clk), .rst_n(rst_n), .search_en(search_en), .trim_pins(trim_pins), .lead(lead),
     .trim(trim), .half(half), .slicer_en(slicer_en), .done(done));
 
-  // the model steps at whole STEP_NS; half a step later its new sample is handed to the
-  // slicers with the input sample that it took, and the next input is set
+  // the model steps at whole STEP_NS, and half a step later its new sample goes to the
+  // slicers with the input sample that it took, before the next input is set
   initial begin
     #(0.5 * STEP_NS);
     forever begin
@@ -220,7 +220,7 @@ module heir_trim_search_tb;
   endtask
   // verilator lint_on ZERODLY
 
-  // one search from reset; the code found and the clock cycles to done
+  // one search from reset
   task automatic search(output int code, output int cycles, output bit finished);
     int first_edge;
     rst_n = 1'b0;
@@ -375,14 +375,14 @@ module heir_trim_search_tb;
     node_delay_ns = 0.3;
     sweep("equal slicers");
 
-    // offset and delay mismatch of the sign that delays node 1's edge
+    // offset and delay mismatch
     input_offset = 0.5e-3;
     node_offset = -0.5e-3;
     input_delay_ns = 0.28;
     node_delay_ns = 0.34;
     sweep("mismatched slicers");
 
-    // and of the other sign
+    // the same mismatch reversed
     input_offset = -0.5e-3;
     node_offset = 0.5e-3;
     input_delay_ns = 0.34;

@@ -118,6 +118,15 @@ HEIR_BIQUAD_PARAMS, so a simulation includes one file and instantiates
 fails when the circuit moves a parameter by more than 1% from its committed file. The model
 and its testbenches in model/ compile without warnings in Icarus and in Verilator.
 
+The power-on search logic, rtl/heir_trim_search.sv, is checked by the logic bench
+(benches/logic.py) in Icarus. Its testbench in tb/ applies the reference tone to the model,
+squares the input and node 1 with slicer models that place each crossing within 10 ps, and
+lets an arbiter model decide lead. At the parameters of every corner of the run it sweeps the
+tone over the trim range with equal and mismatched slicers and checks each code against the
+capacitance-midpoint rule. It also covers a reset during a search, the static pins and a
+missing tone. A second testbench starts the logic from unknown inputs and counts unknown
+outputs.
+
 ## Use
 
 Set-up and the main job (Python packages, then the layouts, the configuration check and one
