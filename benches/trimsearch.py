@@ -26,7 +26,7 @@ from waves import read_assignments, read_wrdata  # noqa: E402
 TONE_HZ = 10.3e6
 TONE_VPP = 0.2
 TARGET_HZ = 10e6
-T_RELEASE = 2e-6
+T_RELEASE = 1.5e-6
 MIN_SUPPLY_UA = 100.0
 LOGIC_INSTANCES = ("asense", "asearch", "adrive")
 LOGIC_MODELS = ("sense", "search", "drive")

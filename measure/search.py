@@ -25,11 +25,12 @@ def inphase_frequency(freq, h):
     return float(10 ** _between(log_freq, phase, past[0], 0.0))
 
 
-def outcome(time, done, bits, vdd, t_release):
+def outcome(time, done, bits, vdd, t_release, settle=5e-9):
     """Search time (s) from t_release to done rising, and the code the pins hold after it.
 
-    bits holds the trim pins' waveforms, most significant first. Each must sit within 10%
-    of a rail from done's rise to the end of the record, or the code is not read.
+    bits holds the trim pins' waveforms, most significant first. done must stay above half
+    the supply once it has risen, and each pin must sit within 10% of a rail from settle
+    after that rise to the end of the record, or the code is not read.
     """
     time, done = _pair("time", time, "done", done, complex_ok=False)
     if not time[0] <= t_release < time[-1]:
@@ -39,9 +40,11 @@ def outcome(time, done, bits, vdd, t_release):
     t_done = first_crossing(time, done, vdd / 2)
     if t_done < t_release:
         raise MeasureError("done rose before the reset was released")
-    after = time >= t_done
-    if np.any(done[after][1:] < 0.9 * vdd):
+    if np.any(done[time > t_done] < vdd / 2):
         raise MeasureError("done falls again after it rises")
+    after = time >= t_done + settle
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("the record ends before the pins settle after done")
     code = 0
     for bit in bits:
         _, bit = _pair("time", time, "trim pin", bit, complex_ok=False)

@@ -44,7 +44,7 @@ def test_inphase_frequency_refuses_no_crossing_and_garbage():
 
 def record(t_done, code, vdd=1.8, stop=12e-6):
     time = np.linspace(0, stop, 1201)
-    done = np.where(time >= t_done, vdd, 0.0)
+    done = np.clip((time - t_done) / 2e-8 + 0.5, 0, 1) * vdd
     bits = []
     for bit in (2, 1, 0):
         level = vdd if code & (1 << bit) else 0.0
@@ -75,6 +75,10 @@ def test_outcome_fails_without_done_or_with_a_moving_pin():
     time, done, bits = record(9.0e-6, 5)
     with pytest.raises(MeasureError):
         search.outcome(time, done, bits[:2], 1.8, 2.0e-6)
+    with pytest.raises(MeasureError):
+        search.outcome(time, np.where(time > 10e-6, 0.0, done), bits, 1.8, 2.0e-6)
+    with pytest.raises(MeasureError):
+        search.outcome(time, done, bits, 1.8, 2.0e-6, settle=5e-6)
     with pytest.raises(MeasureError):
         search.outcome(time, done, bits, 1.8, 20e-6)
 
