@@ -1,7 +1,9 @@
 .subckt heir_biquad_open inp inn outp outn vcm trim2 trim1 trim0 th slicer_en ref_clk lead vdd vss
-+ cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=3.02 node1_trim_w=6.12
++ cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=2.09 node1_trim_w=6.12 node2_fixed_w=2.5
 
-* node 1's capacitor cells take the unit sizes above, tuned for a flat q over the trim
+* the capacitor cells take the fixed sizes above, tuned for fc and q at typical with the
+* slicer on node 1 and the gate capacitance on node 2; node 1's trim unit is tuned for a
+* flat q over the trim
 
 xbias vdd vss vbp vbn heir_bias
 xvcm vcm vbn vdd vss heir_vcm
@@ -28,18 +30,20 @@ xc1n3 n1n trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node1_fixed_w} trim_w={
 * trim units keep the 1:2 ratio of the node totals
 xg3 n1p n1n outp outn vbp vbn cmfb2_in vdd vss heir_gm
 xcmfb2 outp outn vcm cmfb2_out vbn vdd vss heir_cmfb
-xc2p1 outp trim2 trim1 trim0 th vdd vss heir_cap
-xc2p2 outp trim2 trim1 trim0 th vdd vss heir_cap
-xc2p3 outp trim2 trim1 trim0 th vdd vss heir_cap
-xc2p4 outp trim2 trim1 trim0 th vdd vss heir_cap
-xc2p5 outp trim2 trim1 trim0 th vdd vss heir_cap
-xc2p6 outp trim2 trim1 trim0 th vdd vss heir_cap
-xc2n1 outn trim2 trim1 trim0 th vdd vss heir_cap
-xc2n2 outn trim2 trim1 trim0 th vdd vss heir_cap
-xc2n3 outn trim2 trim1 trim0 th vdd vss heir_cap
-xc2n4 outn trim2 trim1 trim0 th vdd vss heir_cap
-xc2n5 outn trim2 trim1 trim0 th vdd vss heir_cap
-xc2n6 outn trim2 trim1 trim0 th vdd vss heir_cap
+xgatep outp vss heir_gatecap
+xgaten outn vss heir_gatecap
+xc2p1 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2p2 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2p3 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2p4 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2p5 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2p6 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2n1 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2n2 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2n3 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2n4 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2n5 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2n6 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
 
 .ends heir_biquad_open
 
