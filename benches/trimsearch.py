@@ -28,6 +28,9 @@ TONE_VPP = 0.2
 TARGET_HZ = 10e6
 T_RELEASE = 1.5e-6
 MIN_SUPPLY_UA = 100.0
+PINS = ("v(trim2)", "v(trim1)", "v(trim0)")
+# the logic's vote count; the last votes of each trial give its edge skew
+VOTES = 9
 LOGIC_INSTANCES = ("asense", "asearch", "adrive")
 LOGIC_MODELS = ("sense", "search", "drive")
 LOGIC = [ROOT / "benches" / "heir_trim_search_cosim.sv", ROOT / "rtl" / "heir_trim_search.sv"]
@@ -98,31 +101,44 @@ def response(path):
 
 def figures(work, vdd):
     wave = read_wrdata(work / "search.txt")
-    names = ["v(done)", "v(trim2)", "v(trim1)", "v(trim0)"]
-    for name in names:
+    for name in ("v(done)", "v(th)", "v(ref_clk)", "v(xdut.xcore.node1_clk)") + PINS:
         if name not in wave:
             raise hm.MeasureError(f"search.txt: no vector {name}")
-    elapsed, code = search.outcome(wave["time"], wave["v(done)"], [wave[name] for name in names[1:]], vdd, T_RELEASE)
+    time = wave["time"]
+    bits = [wave[name] for name in PINS]
+    elapsed, code = search.outcome(time, wave["v(done)"], bits, vdd, T_RELEASE)
 
-    fc, inphase = {}, {}
-    for code_ac in search.CODES:
-        freq, h, band = response(work / f"ac_c{code_ac}.txt")
-        fc[code_ac] = hm.corner_frequency(freq, h)
-        if code_ac == code:
-            inphase_found = search.inphase_frequency(freq, band)
-        freq, h, band = response(work / f"ac_h{code_ac}.txt")
-        inphase[code_ac] = search.inphase_frequency(freq, band)
+    responses = {}
+    for half in (0, 1):
+        for code_ac in search.CODES:
+            responses[half, code_ac] = response(work / f"ac_{'h' if half else 'c'}{code_ac}.txt")
+    fc = {code_ac: hm.corner_frequency(*responses[0, code_ac][:2]) for code_ac in search.CODES}
     nearest = search.nearest_code(fc, TARGET_HZ)
-
+    freq, _, band = responses[0, code]
     out = [("tone_mhz", TONE_HZ / 1e6), ("code", code), ("nearest_code", nearest), ("code_error", code - nearest),
            ("search_time_us", elapsed * 1e6), ("fc_trimmed_mhz", fc[code] / 1e6),
-           ("fc_over_inphase", fc[code] / inphase_found)]
+           ("fc_over_inphase", fc[code] / search.inphase_frequency(freq, band))]
+
+    # each trial's decision against its small-signal in-phase frequency, and the balance
+    # that the edges measured during its votes give at the tone's amplitude
+    windows = search.trial_windows(time, wave["v(th)"], bits, vdd)
+    trials = search.trials(code)
+    if [trial for *_, trial in windows] != [trial for trial, _ in trials]:
+        raise hm.MeasureError(f"trial states {[w[2] for w in windows]} do not lead to code {code}")
+    reference = search.rising_edges(time, wave["v(ref_clk)"], vdd / 2)
+    node1 = search.rising_edges(time, wave["v(xdut.xcore.node1_clk)"], vdd / 2)
     disagreements = 0
-    for number, (trial, lead) in enumerate(search.trials(code), start=1):
-        expected = 1 if inphase[trial] > TONE_HZ else 0
-        disagreements += lead != expected
+    for number, ((start, stop, _), (trial, lead)) in enumerate(zip(windows, trials), start=1):
+        freq, h, band = responses[1, trial]
+        inphase = search.inphase_frequency(freq, band)
+        disagreements += lead != (1 if inphase > TONE_HZ else 0)
+        skew = search.edge_skew(reference, node1, start, stop, VOTES)
+        large_signal = -360 * TONE_HZ * skew - search.phase_at(freq, band, TONE_HZ)
+        balance = search.phase_frequency(freq, band, -large_signal)
         out += [(f"trial{number}_code", trial), (f"trial{number}_lead", lead),
-                (f"trial{number}_inphase_mhz", inphase[trial] / 1e6)]
+                (f"trial{number}_inphase_mhz", inphase / 1e6), (f"trial{number}_skew_ns", skew * 1e9),
+                (f"trial{number}_balance_mhz", balance / 1e6),
+                (f"trial{number}_fc_over_balance", hm.corner_frequency(freq, h) / balance)]
     out.append(("trial_disagreements", disagreements))
     return out
 

@@ -15,14 +15,48 @@ def inphase_frequency(freq, h):
     h is node 1 over the input. Its phase starts near +90 degrees, as a band-pass does, and
     the first fall through 0 is taken.
     """
+    return phase_frequency(freq, h, 0.0)
+
+
+def phase_frequency(freq, h, degrees):
+    """First frequency where the phase of h falls to degrees, from a lead at the lowest."""
     log_freq, _, h = _response(freq, h)
     phase = np.degrees(np.unwrap(np.angle(h)))
-    if not 45 < phase[0] < 135:
-        raise MeasureError(f"phase at the lowest frequency is {phase[0]:.1f} deg, not a band-pass lead")
-    past = np.flatnonzero(phase <= 0)
+    if not 0 < phase[0] < 180:
+        raise MeasureError(f"phase at the lowest frequency is {phase[0]:.1f} deg, not a lead")
+    past = np.flatnonzero(phase <= degrees)
     if past.size == 0:
-        raise MeasureError("node 1 never comes into phase with the input")
-    return float(10 ** _between(log_freq, phase, past[0], 0.0))
+        raise MeasureError(f"the phase never falls to {degrees:.3g} deg")
+    return float(10 ** _between(log_freq, phase, past[0], degrees))
+
+
+def phase_at(freq, h, f):
+    """Phase of h at f, in degrees, interpolated on a logarithmic axis."""
+    log_freq, _, h = _response(freq, h)
+    if not log_freq[0] <= math.log10(f) <= log_freq[-1]:
+        raise MeasureError(f"{f:.4g} Hz is outside the response")
+    return float(np.interp(math.log10(f), log_freq, np.degrees(np.unwrap(np.angle(h)))))
+
+
+def rising_edges(time, x, level):
+    """Every instant x rises through level, interpolated."""
+    time, x = _pair("time", time, "x", x, complex_ok=False)
+    k = np.flatnonzero((x[:-1] < level) & (x[1:] >= level)) + 1
+    return np.array([_between(time, x, i, level) for i in k])
+
+
+def edge_skew(reference, other, start, stop, count):
+    """Mean time from each of the last count reference edges in [start, stop) to the
+    nearest edge of other (s); positive when other comes later."""
+    picked = reference[(reference >= start) & (reference < stop)][-count:]
+    if picked.size < count or other.size == 0:
+        raise MeasureError(f"fewer than {count} edges between {start:.4g} and {stop:.4g} s")
+    nearest = other[np.abs(other[None, :] - picked[:, None]).argmin(axis=1)]
+    period = np.median(np.diff(reference))
+    skew = nearest - picked
+    if np.any(np.abs(skew) > period / 2):
+        raise MeasureError("an edge has no partner within half a period")
+    return float(skew.mean())
 
 
 def outcome(time, done, bits, vdd, t_release, settle=5e-9):
@@ -82,3 +116,19 @@ def trials(code):
         trial = (code & ~((1 << (bit + 1)) - 1)) | (1 << bit)
         found.append((trial, 0 if code & (1 << bit) else 1))
     return found
+
+
+def trial_windows(time, half, bits, vdd):
+    """(start, stop, code) of each stretch with the half unit in and the pins still."""
+    time, half = _pair("time", time, "half", half, complex_ok=False)
+    if len(bits) != 3:
+        raise MeasureError(f"{len(bits)} trim pins, expected 3")
+    code = np.zeros(time.size, dtype=int)
+    for bit in bits:
+        _, bit = _pair("time", time, "trim pin", bit, complex_ok=False)
+        code = 2 * code + (bit > vdd / 2)
+    state = np.where(half > vdd / 2, code, -1)
+    changes = np.flatnonzero(np.diff(state)) + 1
+    starts = np.concatenate(([0], changes))
+    stops = np.concatenate((changes, [time.size - 1]))
+    return [(float(time[a]), float(time[b]), int(state[a])) for a, b in zip(starts, stops) if state[a] >= 0]

@@ -103,3 +103,42 @@ def test_trials_of_each_code():
     assert search.trials(0b010) == [(4, 1), (2, 0), (3, 1)]
     with pytest.raises(MeasureError):
         search.trials(8)
+
+
+def test_phase_at_and_phase_frequency_of_a_bandpass():
+    h = bandpass(FREQ, 1e7, 0.7)
+    assert search.phase_at(FREQ, h, 1e7) == pytest.approx(0.0, abs=0.2)
+    # the band-pass phase is atan(q (f0/f - f/f0))
+    f = 1.2e7
+    expected = math.degrees(math.atan(0.7 * (1e7 / f - f / 1e7)))
+    assert search.phase_at(FREQ, h, f) == pytest.approx(expected, abs=0.2)
+    assert search.phase_frequency(FREQ, h, expected) == pytest.approx(f, rel=3e-3)
+    with pytest.raises(MeasureError):
+        search.phase_at(FREQ, h, 1e9)
+
+
+def test_edge_skew_sign_and_size():
+    time = np.linspace(0, 2e-6, 200001)
+    period = 1e-7
+    reference = np.sin(2 * math.pi * time / period)
+    late = np.sin(2 * math.pi * (time - 3e-9) / period)
+    early = np.sin(2 * math.pi * (time + 5e-9) / period)
+    ref_edges = search.rising_edges(time, reference, 0.0)
+    assert search.edge_skew(ref_edges, search.rising_edges(time, late, 0.0), 0, 2e-6, 9) == pytest.approx(3e-9, abs=1e-11)
+    assert search.edge_skew(ref_edges, search.rising_edges(time, early, 0.0), 0, 2e-6, 9) == pytest.approx(-5e-9, abs=1e-11)
+    with pytest.raises(MeasureError):
+        search.edge_skew(ref_edges, search.rising_edges(time, late, 0.0), 0, 3e-7, 9)
+
+
+def test_trial_windows_follow_the_half_unit_and_the_pins():
+    vdd = 1.8
+    time = np.linspace(0, 10e-6, 1001)
+    half = np.where((time > 2e-6) & (time < 8e-6), vdd, 0.0)
+    codes = np.select([time < 4e-6, time < 6e-6], [4, 6], 5)
+    bits = [np.where(codes >> bit & 1, vdd, 0.0) for bit in (2, 1, 0)]
+    windows = search.trial_windows(time, half, bits, vdd)
+    assert [code for *_, code in windows] == [4, 6, 5]
+    assert windows[0][0] == pytest.approx(2e-6, abs=2e-8)
+    assert windows[2][1] == pytest.approx(8e-6, abs=2e-8)
+    with pytest.raises(MeasureError):
+        search.trial_windows(time, half, bits[:2], vdd)
