@@ -41,7 +41,7 @@ trim:
 	signoff sim signoff/heir_biquad.toml trim --corner tt
 
 headroom:
-	signoff sim signoff/heir_biquad.toml headroom --schematic --corner tt,ff_rchigh_hot,ss_rclow_cold,ff_rchigh_cold,ss_rclow_hot --samples 0
+	signoff sim signoff/heir_biquad.toml headroom --schematic --corner tt,ss_rchigh_hot,sf_rclow_cold,ff_rchigh_cold,fs_rclow_hot --samples 0
 
 CROSSINGS := ac tone cmfb noise startup model
 NETLIST ?= extracted

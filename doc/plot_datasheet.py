@@ -20,16 +20,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 import heir_measure as hm  # noqa: E402
 from heir_measure import MeasureError  # noqa: E402
+from search import rising_edges  # noqa: E402
 from waves import read_wrdata  # noqa: E402
 
-CORNERS = ("tt", "ff_rchigh_hot", "ss_rclow_cold", "ff_rchigh_cold", "ss_rclow_hot")
+CORNERS = ("tt", "ss_rchigh_hot", "sf_rclow_cold", "ff_rchigh_cold", "fs_rclow_hot")
 SUPPLIES = ((1.62, "-"), (1.98, "--"))
 TRIM_CORNER = "tt"
 TRIM_CODES = range(8)
+SEARCH_CORNER = "tt"
+SEARCH_PINS = ("v(trim2)", "v(trim1)", "v(trim0)")
+SEARCH_CLOCKS = {"v(ref_clk)": "ref_clk, reference tone", "v(xdut.xcore.node1_clk)": "node1_clk, node 1"}
+SEARCH_PERIODS = 3
+SEARCH_RAISE = 2.2
 NOISE_BAND = (1e3, 20e6)
 RESPONSE_SPAN = (1e5, 1e8)
 DRAWN = ("heir_bias", "heir_gm", "heir_cmfb")
-BENCHES = ("ac", "trim", "noise", "startup")
+BENCHES = ("ac", "trim", "noise", "startup", "trimsearch")
 MAX_BYTES = 150_000
 SIZE = (7.0, 4.6)
 DPI = 100
@@ -177,10 +183,57 @@ def load_startup(spec):
     return runs
 
 
+def logic(x, vdd):
+    """1 where x is above half of the supply at the same instant."""
+    return (x > vdd / 2).astype(int)
+
+
+def load_search(spec):
+    base = folder(spec / "trimsearch" / SEARCH_CORNER)
+    path = base / "search.txt"
+    names = ("time", "v(vdd)", "v(done)", "v(th)") + SEARCH_PINS + tuple(SEARCH_CLOCKS)
+    wave = dict(zip(names, waves(path, dict.fromkeys(names, False))))
+    time, vdd = wave["time"], wave["v(vdd)"]
+    code = np.zeros(time.size, dtype=int)
+    for pin in SEARCH_PINS:
+        code = 2 * code + logic(wave[pin], vdd)
+    half, done = logic(wave["v(th)"], vdd), logic(wave["v(done)"], vdd)
+
+    risen = np.flatnonzero(done)
+    if risen.size == 0:
+        raise PlotError(f"{path}: done never rises")
+    t_done = time[risen[0]]
+
+    # the last trial is the last stretch with the half unit in and one code on the pins
+    state = np.where(half == 1, code, -1)
+    trial = np.flatnonzero(state >= 0)
+    if trial.size == 0:
+        raise PlotError(f"{path}: the half unit is never in, so there is no trial")
+    changes = np.flatnonzero(state[:trial[-1] + 1] != state[trial[-1]])
+    start = time[changes[-1] + 1] if changes.size else time[0]
+    stop = time[trial[-1]]
+
+    # the window closes half a period before the trial ends, clear of the slicers' release at done
+    edges = measured(path, rising_edges, time, wave["v(ref_clk)"] - vdd / 2, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size >= 2:
+        edges = edges[edges <= stop - np.median(np.diff(edges)) / 2]
+    if edges.size < SEARCH_PERIODS + 1:
+        raise PlotError(f"{path}: {edges.size} ref_clk edges in the last trial, from {start * 1e6:.4g} to "
+                        f"{stop * 1e6:.4g} us, fewer than {SEARCH_PERIODS + 1}")
+    edges = edges[-SEARCH_PERIODS - 1:]
+    period = float(np.median(np.diff(edges)))
+    window = (edges[0] - period / 4, edges[-1] + period / 4)
+    clocks = [(label, wave[name]) for name, label in SEARCH_CLOCKS.items()]
+    return {"time": time, "code": code, "half": wave["v(th)"], "done": wave["v(done)"], "t_done": t_done,
+            "found": int(code[-1]), "trial": int(state[trial[-1]]), "window": window, "edges": edges, "clocks": clocks,
+            "folder": base}
+
+
 # drawing
 
-def figure(title, caption, rows=1):
-    fig, axes = plt.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=True, squeeze=False)
+def figure(title, caption, rows=1, shared=True):
+    fig, axes = plt.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=shared, squeeze=False)
     fig.suptitle(title, fontsize=11)
     text = "\n".join(textwrap.fill(line, 120) for line in caption)
     fig.text(0.01, 0.01, text, fontsize=7.5, color="0.3", va="bottom")
@@ -274,6 +327,46 @@ def draw_startup(runs, caption, path):
     finish(fig, path)
 
 
+def draw_search(search, caption, path):
+    fig, (top, bottom) = figure(f"Power-on trim search at {SEARCH_CORNER}, code {search['found']:03b} found",
+                                caption, rows=2, shared=False)
+    time = search["time"] * 1e6
+    top.plot(time, search["code"], color="tab:blue", linewidth=1.3, label="trim code (trim2 trim1 trim0)")
+    top.set_ylim(-0.5, 9.0)
+    top.set_yticks(range(8))
+    top.set_yticklabels([f"{code:03b}" for code in range(8)], fontsize=7.5)
+    top.set_ylabel("Trim code")
+    levels = top.twinx()
+    levels.plot(time, search["half"], color="tab:orange", linewidth=1.0, label="th, half unit in")
+    levels.plot(time, search["done"], color="tab:green", linewidth=1.0,
+                label=f"done, at {search['t_done'] * 1e6:.2f} us")
+    levels.set_ylim(-0.1, 2.9)
+    levels.set_ylabel("th, done (V)")
+    start, stop = search["window"]
+    top.axvspan(start * 1e6, stop * 1e6, color="0.85")
+    top.set_xlim(0, time[-1])
+    top.set_xlabel("Time (us)")
+    top.grid(True, alpha=0.5)
+    lines = top.get_lines() + levels.get_lines()
+    top.legend(lines, [line.get_label() for line in lines], fontsize=7.5, loc="upper left", ncol=3)
+
+    # node 1's output is drawn raised, so that its edges stand clear of the reference's
+    keep = (search["time"] >= start) & (search["time"] <= stop)
+    (reference, clock), (node1, clock1) = search["clocks"]
+    for edge in search["edges"]:
+        bottom.axvline(edge * 1e6, color="0.6", linewidth=0.7, linestyle=":")
+    bottom.plot(time[keep], clock[keep], color="tab:purple", linewidth=1.2, label=reference)
+    bottom.plot(time[keep], clock1[keep] + SEARCH_RAISE, color="tab:red", linewidth=1.2,
+                label=f"{node1}, raised {SEARCH_RAISE} V")
+    bottom.set_xlim(start * 1e6, stop * 1e6)
+    bottom.set_ylim(-0.2, 2 * SEARCH_RAISE + 0.9)
+    bottom.set_xlabel(f"Time (us), last {SEARCH_PERIODS} reference periods of trial {search['trial']:03b} (shaded above)")
+    bottom.set_ylabel("Slicer outputs (V)")
+    bottom.grid(True, alpha=0.5)
+    bottom.legend(fontsize=7.5, loc="upper left", ncol=2)
+    finish(fig, path)
+
+
 def default_label(run):
     match = re.fullmatch(r"(.+)\.sim\.(.+)", run.name)
     if match:
@@ -312,11 +405,13 @@ def main(argv=None):
         trim, trim_folder = load_trim(spec)
         noise, worst = load_noise(spec)
         startup = load_startup(spec)
+        search = load_search(spec)
         folders = {
             "ac": [curve[6] for curve in response],
             "trim": [trim_folder],
             "noise": [item[0] for item in noise],
             "startup": [item[0] for item in startup],
+            "trimsearch": [search["folder"]],
         }
         captions = {bench: (f"{label[bench]}, {bench} bench", netlist(folders[bench])) for bench in BENCHES}
 
@@ -325,6 +420,7 @@ def main(argv=None):
         draw_trim(trim, captions["trim"], args.outdir / "datasheet_trim.png")
         draw_noise(noise, worst, captions["noise"], args.outdir / "datasheet_noise.png")
         draw_startup(startup, captions["startup"], args.outdir / "datasheet_startup.png")
+        draw_search(search, captions["trimsearch"], args.outdir / "datasheet_search.png")
     except (PlotError, MeasureError) as error:
         sys.exit(f"plot_datasheet: {error}")
 
