@@ -360,7 +360,8 @@ def draw_search(search, caption, path):
                 label=f"{node1}, raised {SEARCH_RAISE} V")
     bottom.set_xlim(start * 1e6, stop * 1e6)
     bottom.set_ylim(-0.2, 2 * SEARCH_RAISE + 0.9)
-    bottom.set_xlabel(f"Time (us), last {SEARCH_PERIODS} reference periods of trial {search['trial']:03b} (shaded above)")
+    bottom.set_xlabel(f"Time (us), last {SEARCH_PERIODS} reference periods of trial {search['trial']:03b} "
+                      "(shaded above)")
     bottom.set_ylabel("Slicer outputs (V)")
     bottom.grid(True, alpha=0.5)
     bottom.legend(fontsize=7.5, loc="upper left", ncol=2)
