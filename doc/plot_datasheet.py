@@ -352,11 +352,11 @@ def draw_search(search, caption, path):
 
     # node 1's output is drawn raised, so that its edges stand clear of the reference's
     keep = (search["time"] >= start) & (search["time"] <= stop)
-    (reference, clock), (node1, clock1) = search["clocks"]
+    (reference, reference_wave), (node1, node1_wave) = search["clocks"]
     for edge in search["edges"]:
         bottom.axvline(edge * 1e6, color="0.6", linewidth=0.7, linestyle=":")
-    bottom.plot(time[keep], clock[keep], color="tab:purple", linewidth=1.2, label=reference)
-    bottom.plot(time[keep], clock1[keep] + SEARCH_RAISE, color="tab:red", linewidth=1.2,
+    bottom.plot(time[keep], reference_wave[keep], color="tab:purple", linewidth=1.2, label=reference)
+    bottom.plot(time[keep], node1_wave[keep] + SEARCH_RAISE, color="tab:red", linewidth=1.2,
                 label=f"{node1}, raised {SEARCH_RAISE} V")
     bottom.set_xlim(start * 1e6, stop * 1e6)
     bottom.set_ylim(-0.2, 2 * SEARCH_RAISE + 0.9)
