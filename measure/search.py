@@ -46,13 +46,16 @@ def rising_edges(time, x, level):
 
 
 def edge_skew(reference, other, start, stop, count):
-    """Mean time from each of the last count reference edges in [start, stop) to the
-    nearest edge of other (s); positive when other comes later."""
-    picked = reference[(reference >= start) & (reference < stop)][-count:]
-    if picked.size < count or other.size == 0:
+    """Mean time from each of the last count reference edges that lie half a period or
+    more inside [start, stop) to the nearest edge of other (s); positive when other comes
+    later. The edge that ends a stretch is left out, since it acts on the next one."""
+    if reference.size < 2 or other.size == 0:
+        raise MeasureError("too few edges")
+    period = np.median(np.diff(reference))
+    picked = reference[(reference >= start) & (reference < stop - period / 2)][-count:]
+    if picked.size < count:
         raise MeasureError(f"fewer than {count} edges between {start:.4g} and {stop:.4g} s")
     nearest = other[np.abs(other[None, :] - picked[:, None]).argmin(axis=1)]
-    period = np.median(np.diff(reference))
     skew = nearest - picked
     if np.any(np.abs(skew) > period / 2):
         raise MeasureError("an edge has no partner within half a period")

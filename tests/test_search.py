@@ -128,6 +128,9 @@ def test_edge_skew_sign_and_size():
     assert search.edge_skew(ref_edges, search.rising_edges(time, early, 0.0), 0, 2e-6, 9) == pytest.approx(-5e-9, abs=1e-11)
     with pytest.raises(MeasureError):
         search.edge_skew(ref_edges, search.rising_edges(time, late, 0.0), 0, 3e-7, 9)
+    # the edge that ends a stretch has lost its partner and is not counted
+    cut = search.rising_edges(time, late, 0.0)[:-1]
+    assert search.edge_skew(ref_edges[:-1], cut, 0, ref_edges[-2] + 1e-10, 5) == pytest.approx(3e-9, abs=1e-11)
 
 
 def test_trial_windows_follow_the_half_unit_and_the_pins():
