@@ -1,0 +1,77 @@
+.subckt heir_slicer inp inn out en vbn vdd vss
+
+* input pair, split in halves for an a b b a row. Gate area sets both the offset and
+* the load on node 1; at this size a side gives about 200 ff and 0.8 mv of sigma(vos).
+* l=1 keeps the overlap small for the area, and the device runs in weak inversion.
+xinp1 casn inp tail vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xinn1 casp inn tail vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xinn2 casp inn tail vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xinp2 casn inp tail vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+
+* tail, one vbn unit; en never reaches the preamp, so its input capacitance is the
+* same on and off
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* cascodes with the gate at vdd hold the pair's drains still, so the gain of about 9
+* adds little miller capacitance
+xcasn pren vdd casn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcasp prep vdd casp vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* loads, two equal res_high_po segments a side, about 36 kohm, 0.4 v at typical
+xloadn1 vdd loadn vss sky130_fd_pr__res_high_po w=0.69 l=38
+xloadn2 loadn pren vss sky130_fd_pr__res_high_po w=0.69 l=38
+xloadp1 vdd loadp vss sky130_fd_pr__res_high_po w=0.69 l=38
+xloadp2 loadp prep vss sky130_fd_pr__res_high_po w=0.69 l=38
+
+* hysteresis: a vbn copy of 9/64 iref, steered by the output into the preamp load on
+* the side that holds the present decision. It shifts the trip by the current over the
+* pair's gm, about 12 mv each way, which follows n kt/q as gm does in weak inversion.
+xhys hyst vbn switch vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xsteern pren held hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsteerp prep decb hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* comparator, a symmetrical ota on half a vbn unit
+xcmpp secn prep ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmpn secp pren ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctail ctail vbn switch vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xswitch switch en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* low-vt loads, because the regular pfet's vsg of about 1.1 v leaves the pair no
+* headroom under the preamp's output at 1.62 v
+xdiodn secn secn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiodp secp secp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource dec secn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xturn mirror secp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink dec mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* held low while disabled, so that no gate below floats
+xclear dec enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* enable inverter
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* inverter to full swing, and a second one for the hysteresis switch
+xinvn decb dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvp decb dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xholdn held decb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xholdp held decb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* output nor, low while disabled
+xnorn1 out decb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnorn2 out enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnorp1 norm enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xnorp2 out decb norm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* estimated wire loads
+cwinp inp vss 5f
+cwinn inn vss 5f
+cwpren pren vss 5f
+cwprep prep vss 5f
+cwsecn secn vss 3f
+cwsecp secp vss 3f
+cwdec dec vss 3f
+cwout out vss 5f
+
+.ends heir_slicer

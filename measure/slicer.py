@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Post-processing of the slicer and arbiter benches: python3 measure/slicer.py KIND.
+
+Reads the files that the testbench wrote into $SIGNOFF_DIR and prints 'name = value'
+lines. Any file or measurement problem is reported on stderr with a non-zero exit.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from heir_measure import MeasureError
+from waves import read_assignments, read_wrdata
+
+# the arbiter's lead is read this long after the later of the two rising edges
+ARBITER_SETTLE = 5e-9
+
+
+def _record(time, **vectors):
+    time = np.asarray(time, float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)):
+        raise MeasureError("time: need at least two finite points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time: does not increase strictly")
+    arrays = []
+    for name, values in vectors.items():
+        values = np.asarray(values, float)
+        if values.shape != time.shape:
+            raise MeasureError(f"{name}: {values.size} points against {time.size} in time")
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{name}: contains NaN or infinity")
+        arrays.append(values)
+    return time, arrays
+
+
+def _window(time, t_start, t_stop):
+    if not (math.isfinite(t_start) and math.isfinite(t_stop) and t_start < t_stop):
+        raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s is empty")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s lies outside the record "
+                           f"{time[0]:.4g} to {time[-1]:.4g} s")
+
+
+def crossings(time, values, level, rising):
+    """Instants where values cross level upwards (rising) or downwards, interpolated."""
+    time, (values,) = _record(time, values=values)
+    above = values >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edge_delays(time, vin, vout, level, t_start, t_stop, rising=True):
+    """Delay from each zero crossing of vin in the window to the next edge of vout.
+
+    Rising zero crossings are paired with rising edges of vout through level, falling with
+    falling. Every crossing must be followed by exactly one output edge before the next
+    crossing of the same direction, or the output missed or doubled an edge.
+    """
+    time, (vin, vout) = _record(time, vin=vin, vout=vout)
+    _window(time, t_start, t_stop)
+    zeros = crossings(time, vin, 0.0, rising)
+    zeros = zeros[(zeros >= t_start) & (zeros <= t_stop)]
+    if zeros.size < 2:
+        raise MeasureError(f"only {zeros.size} input crossings in the window")
+    edges = crossings(time, vout, level, rising)
+    following = np.concatenate((crossings(time, vin, 0.0, rising), [time[-1]]))
+    delays = []
+    for zero in zeros:
+        limit = following[following > zero][0]
+        found = edges[(edges > zero) & (edges <= limit)]
+        if found.size != 1:
+            raise MeasureError(f"{found.size} output edges after the input crossing at {zero:.6g} s")
+        delays.append(found[0] - zero)
+    return np.array(delays)
+
+
+def trip_points(time, vin, vout, level):
+    """Input levels at the output's rising and falling edge of a slow ramp up and down.
+
+    The record must hold exactly one rising edge, before the ramp's peak, and one falling
+    edge after it.
+    """
+    time, (vin, vout) = _record(time, vin=vin, vout=vout)
+    up = crossings(time, vout, level, True)
+    down = crossings(time, vout, level, False)
+    if up.size != 1 or down.size != 1:
+        raise MeasureError(f"{up.size} rising and {down.size} falling output edges; "
+                           "the ramp must give one of each")
+    peak = time[np.argmax(vin)]
+    if not up[0] < peak < down[0]:
+        raise MeasureError("the output edges do not straddle the ramp's peak")
+    return float(np.interp(up[0], time, vin)), float(np.interp(down[0], time, vin))
+
+
+def window_mean(time, values, t_start, t_stop):
+    """Time average of values over [t_start, t_stop]."""
+    time, (values,) = _record(time, values=values)
+    _window(time, t_start, t_stop)
+    inside = (time > t_start) & (time < t_stop)
+    points = np.concatenate(([t_start], time[inside], [t_stop]))
+    return float(np.trapezoid(np.interp(points, time, values), points) / (t_stop - t_start))
+
+
+def phasor(time, values, freq, t_start, cycles):
+    """Complex amplitude of values at freq over whole cycles from t_start.
+
+    The record need not be uniformly sampled; the Fourier integral is taken with the
+    trapezoidal rule on its own points.
+    """
+    time, (values,) = _record(time, values=values)
+    if not (math.isfinite(freq) and freq > 0):
+        raise MeasureError(f"frequency {freq} is not positive")
+    if not (float(cycles).is_integer() and cycles >= 1):
+        raise MeasureError(f"{cycles} is not a whole number of cycles")
+    t_stop = t_start + cycles / freq
+    _window(time, t_start, t_stop)
+    inside = (time > t_start) & (time < t_stop)
+    points = np.concatenate(([t_start], time[inside], [t_stop]))
+    if points.size < 16 * cycles:
+        raise MeasureError(f"{points.size} points are too few for {cycles} cycles")
+    samples = np.interp(points, time, values)
+    kernel = np.exp(-2j * np.pi * freq * points)
+    return complex(2 * np.trapezoid(samples * kernel, points) / (t_stop - t_start))
+
+
+def input_capacitance(time, source, pin, resistance, freq, t_start, cycles):
+    """Capacitance at pin driven from source through resistance, at freq, in farads.
+
+    The current is (source - pin) / resistance, and the capacitance is the imaginary part
+    of its ratio to the pin voltage over 2 pi freq.
+    """
+    if not (math.isfinite(resistance) and resistance > 0):
+        raise MeasureError(f"source resistance {resistance} is not positive")
+    time, (source, pin) = _record(time, source=source, pin=pin)
+    voltage = phasor(time, pin, freq, t_start, cycles)
+    current = phasor(time, (source - pin) / resistance, freq, t_start, cycles)
+    if abs(voltage) == 0:
+        raise MeasureError("the pin carries no signal at the test frequency")
+    return float((current / voltage).imag / (2 * np.pi * freq))
+
+
+def switch_threshold(delays, decisions):
+    """Delay at which a decision turns from 0 to 1: midway between the largest delay
+    decided 0 and the smallest decided 1. All 0s must lie below all 1s."""
+    delays = np.asarray(delays, float)
+    decisions = np.asarray(decisions)
+    if delays.ndim != 1 or delays.size != decisions.size or not np.all(np.isfinite(delays)):
+        raise MeasureError("delays and decisions do not pair up")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("a decision is neither 0 nor 1")
+    zeros, ones = delays[decisions == 0], delays[decisions == 1]
+    if zeros.size == 0 or ones.size == 0:
+        raise MeasureError("the sweep never changes the decision")
+    if zeros.max() >= ones.min():
+        raise MeasureError(f"decisions are not monotonic: 0 at {zeros.max():.4g}, 1 at {ones.min():.4g}")
+    return float((zeros.max() + ones.min()) / 2)
+
+
+def _vector(data, path, name):
+    if name not in data:
+        raise MeasureError(f"{path}: no vector {name}")
+    if data[name].dtype.kind == "c":
+        raise MeasureError(f"{path}: vector {name} should be real")
+    return data[name]
+
+
+def _load(path, names):
+    data = read_wrdata(path)
+    return [_vector(data, path, name) for name in ("time",) + names]
+
+
+def _setup(path, names):
+    values = read_assignments(path)
+    for name in names:
+        if name not in values:
+            raise MeasureError(f"{path}: no {name}")
+    return [values[name] for name in names]
+
+
+def _capacitance_run(path, resistance, freq, t_start, cycles):
+    time, sourcep, pinp, sourcen, pinn, vout, supply, islicer, ipreamp = _load(
+        path, ("sourcep", "pinp", "sourcen", "pinn", "vout", "supply", "islicer", "ipreamp"))
+    t_stop = t_start + cycles / freq
+    inside = (time >= t_start) & (time <= t_stop)
+    level = float(np.median(supply)) / 2
+    if np.any(vout[inside] > level):
+        raise MeasureError(f"{path}: the output left its low state during the capacitance run")
+    sides = [input_capacitance(time, source, pin, resistance, freq, t_start, cycles)
+             for source, pin in ((sourcep, pinp), (sourcen, pinn))]
+    current = window_mean(time, islicer - ipreamp, t_start, t_stop)
+    return float(np.mean(sides)), current, float(np.max(vout[inside]))
+
+
+def post_slicer(folder):
+    freq, t_start, cycles, cin_start, cin_cycles, resistance = _setup(
+        folder / "slicer_setup.txt", ("freq", "t_start", "cycles", "cin_start", "cin_cycles", "resistance"))
+    t_stop = t_start + cycles / freq
+
+    time, vin, vout, supply, islicer, ipreamp = _load(
+        folder / "slicer_tone.txt", ("vin", "vout", "supply", "islicer", "ipreamp"))
+    level = float(np.median(supply)) / 2
+    rise = edge_delays(time, vin, vout, level, t_start, t_stop, rising=True)
+    fall = edge_delays(time, vin, vout, level, t_start, t_stop, rising=False)
+    running = window_mean(time, islicer - ipreamp, t_start, t_stop)
+    preamp = window_mean(time, ipreamp, t_start, t_stop)
+
+    time, vin, vout, supply = _load(folder / "slicer_ramp.txt", ("vin", "vout", "supply"))
+    up, down = trip_points(time, vin, vout, float(np.median(supply)) / 2)
+
+    cin_on, _, _ = _capacitance_run(folder / "slicer_cin_on.txt", resistance, freq, cin_start, cin_cycles)
+    cin_off, idle, out_off = _capacitance_run(folder / "slicer_cin_off.txt", resistance, freq,
+                                              cin_start, cin_cycles)
+    return [("delay_ns", rise.mean() * 1e9),
+            ("delay_fall_ns", fall.mean() * 1e9),
+            ("delay_spread_ps", (rise.max() - rise.min()) * 1e12),
+            ("hysteresis_mv", (up - down) * 1e3),
+            ("offset_mv", (up + down) / 2 * 1e3),
+            ("trip_up_mv", up * 1e3),
+            ("trip_down_mv", down * 1e3),
+            ("cin_on_ff", cin_on * 1e15),
+            ("cin_off_ff", cin_off * 1e15),
+            ("current_on_ua", running * 1e6),
+            ("current_off_ua", idle * 1e6),
+            ("preamp_ua", preamp * 1e6),
+            ("out_off_v", out_off)]
+
+
+def post_arbiter(folder):
+    first, period = _setup(folder / "arbiter_setup.txt", ("first", "period"))
+    runs = read_assignments(folder / "arbiter_runs.txt")
+    count = len([name for name in runs if name.startswith("dt_")])
+    if count == 0:
+        raise MeasureError(f"{folder / 'arbiter_runs.txt'}: no runs")
+    sweeps = {}
+    moves = 0
+    for k in range(count):
+        if f"before_{k}" not in runs or f"dt_{k}" not in runs:
+            raise MeasureError(f"{folder / 'arbiter_runs.txt'}: run {k} is incomplete")
+        dt, before = runs[f"dt_{k}"], runs[f"before_{k}"]
+        path = folder / f"arbiter_{k}.txt"
+        time, a, b, lead = _load(path, ("av", "bv", "leadv"))
+        level = float(np.max(a)) / 2
+
+        # the first cycle must have set the side that its own edges gave
+        expected = 1 if before > 0 else 0
+        if int(np.interp(first + period - 1e-9, time, lead) > level) != expected:
+            raise MeasureError(f"{path}: the first cycle did not set lead to {expected}")
+
+        t_decide = first + period + max(0.0, -dt) + ARBITER_SETTLE
+        if t_decide >= time[-1]:
+            raise MeasureError(f"{path}: the record ends before the decision is read")
+        after = lead[time >= t_decide]
+        decision = int(after[0] > level)
+        if np.any((after > level) != bool(decision)):
+            moves += 1
+        sweeps.setdefault(expected, []).append((dt, decision))
+    if set(sweeps) != {0, 1}:
+        raise MeasureError("the runs do not start from both decisions")
+    thresholds = {side: switch_threshold(*zip(*pairs)) for side, pairs in sweeps.items()}
+    return [("skew_ps", (thresholds[0] + thresholds[1]) / 2 * 1e12),
+            ("skew_spread_ps", abs(thresholds[1] - thresholds[0]) * 1e12),
+            ("release_moves", moves),
+            ("arbiter_runs", count)]
+
+
+KINDS = {"slicer": post_slicer, "arbiter": post_arbiter}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in KINDS:
+        print(f"usage: slicer.py {{{','.join(KINDS)}}}", file=sys.stderr)
+        return 2
+    kind = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"slicer {kind}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = KINDS[kind](Path(folder))
+    except MeasureError as error:
+        print(f"slicer {kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {float(value):.8g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
