@@ -1,27 +1,30 @@
 .subckt heir_slicer inp inn out en vbn vdd vss
 
 * input pair, split in halves for an a b b a row. Gate area sets both the offset and
-* the load on node 1; at this size a side gives about 200 ff and 0.8 mv of sigma(vos).
-* l=1 keeps the overlap small for the area, and the device runs in weak inversion.
-xinp1 casn inp tail vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xinn1 casp inn tail vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xinn2 casp inn tail vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xinp2 casn inp tail vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+* the load on node 1: 36 um2 a side gives about 200 ff and 0.8 mv of sigma(vos). The
+* kit's gate capacitance hardly falls with the inversion level at this current, so
+* l=1 only keeps the overlap small for the area.
+xinp1 casn inp tail vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xinn1 casp inn tail vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xinn2 casp inn tail vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xinp2 casn inp tail vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * tail, one vbn unit; en never reaches the preamp, so its input capacitance is the
 * same on and off
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* cascodes with the gate at vdd hold the pair's drains still, so the gain of about 9
+* cascodes with the gate at vdd hold the pair's drains still, so the gain of about 7
 * adds little miller capacitance
 xcasn pren vdd casn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcasp prep vdd casp vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* loads, two equal res_high_po segments a side, about 36 kohm, 0.4 v at typical
-xloadn1 vdd loadn vss sky130_fd_pr__res_high_po w=0.69 l=38
-xloadn2 loadn pren vss sky130_fd_pr__res_high_po w=0.69 l=38
-xloadp1 vdd loadp vss sky130_fd_pr__res_high_po w=0.69 l=38
-xloadp2 loadp prep vss sky130_fd_pr__res_high_po w=0.69 l=38
+* loads, two equal res_high_po segments a side, about 27 kohm, 0.3 v at typical. The
+* drop grows to 0.45 v at fs_rclow_hot, plus the hysteresis current on one side, and
+* must stay under the cascode's threshold there.
+xloadn1 vdd loadn vss sky130_fd_pr__res_high_po w=0.69 l=28.5
+xloadn2 loadn pren vss sky130_fd_pr__res_high_po w=0.69 l=28.5
+xloadp1 vdd loadp vss sky130_fd_pr__res_high_po w=0.69 l=28.5
+xloadp2 loadp prep vss sky130_fd_pr__res_high_po w=0.69 l=28.5
 
 * hysteresis: a vbn copy of 9/64 iref, steered by the output into the preamp load on
 * the side that holds the present decision. It shifts the trip by the current over the
@@ -30,14 +33,25 @@ xhys hyst vbn switch vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.5
 xsteern pren held hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteerp prep decb hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* comparator, a symmetrical ota on half a vbn unit
-xcmpp secn prep ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmpn secp pren ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xctail ctail vbn switch vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xswitch switch en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gain stage on 3/8 of a vbn unit, resistor loads of about 38 kohm for a gain near 4.
+* The ota behind it has about 7 mv of offset from its low-vt pfets, and this stage
+* and the preamp divide it by about 30.
+xgainp gainn prep gtail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgainn gainp pren gtail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgtail gtail vbn switch vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xgloadn1 vdd gloadn vss sky130_fd_pr__res_high_po w=0.69 l=40
+xgloadn2 gloadn gainn vss sky130_fd_pr__res_high_po w=0.69 l=40
+xgloadp1 vdd gloadp vss sky130_fd_pr__res_high_po w=0.69 l=40
+xgloadp2 gloadp gainp vss sky130_fd_pr__res_high_po w=0.69 l=40
+
+* comparator, a symmetrical ota on 3/8 of a vbn unit
+xcmpp secn gainp ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmpn secp gainn ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xctail ctail vbn switch vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xswitch switch en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * low-vt loads, because the regular pfet's vsg of about 1.1 v leaves the pair no
-* headroom under the preamp's output at 1.62 v
+* headroom under the gain stage's output at 1.62 v
 xdiodn secn secn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiodp secp secp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource dec secn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -69,6 +83,8 @@ cwinp inp vss 5f
 cwinn inn vss 5f
 cwpren pren vss 5f
 cwprep prep vss 5f
+cwgainn gainn vss 3f
+cwgainp gainp vss 3f
 cwsecn secn vss 3f
 cwsecp secp vss 3f
 cwdec dec vss 3f

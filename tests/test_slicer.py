@@ -1,0 +1,318 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+
+import slicer as sm  # noqa: E402
+from heir_measure import MeasureError  # noqa: E402
+
+FREQ = 10e6
+VDD = 1.8
+
+
+def write_wrdata(path, time, vectors):
+    names = ["time"] + list(vectors)
+    columns = [np.asarray(time, float)] + [np.asarray(values, float) for values in vectors.values()]
+    with open(path, "w") as handle:
+        handle.write("".join(f" {name:<15}" for name in names) + "\n")
+        for row in zip(*columns):
+            handle.write("".join(f" {value: .12e}" for value in row) + "\n")
+
+
+def uneven_time(stop, step, seed=1):
+    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(stop / step * 1.1))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop - 0.1 * step], stop)
+
+
+def square(time, rise_delay, fall_delay):
+    """Slicer output for vin = amplitude sin(2 pi f t): high from each rising zero crossing
+    plus rise_delay to the next falling one plus fall_delay."""
+    period = 1 / FREQ
+    phase = np.mod(time, period)
+    high = (phase >= rise_delay) & (phase < period / 2 + fall_delay)
+    return np.where(high, VDD, 0.0)
+
+
+def run_post(kind, folder):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "slicer.py"), kind],
+                            cwd=ROOT, env=env, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+# crossings and delays
+
+def test_crossings_of_a_sine_by_direction():
+    time = uneven_time(300e-9, 0.05e-9)
+    values = np.sin(2 * np.pi * FREQ * time - 0.3)
+    rising = sm.crossings(time, values, 0.0, True)
+    falling = sm.crossings(time, values, 0.0, False)
+    offset = 0.3 / (2 * np.pi * FREQ)
+    assert rising == pytest.approx(offset + np.arange(3) / FREQ, abs=1e-12)
+    assert falling == pytest.approx(offset + (np.arange(3) + 0.5) / FREQ, abs=1e-12)
+
+
+def test_edge_delays_keep_rising_and_falling_apart():
+    time = uneven_time(1e-6, 0.02e-9)
+    vin = 0.1 * np.sin(2 * np.pi * FREQ * time)
+    vout = square(time, 3e-9, 5e-9)
+    rise = sm.edge_delays(time, vin, vout, VDD / 2, 0.2e-6, 0.9e-6, rising=True)
+    fall = sm.edge_delays(time, vin, vout, VDD / 2, 0.2e-6, 0.9e-6, rising=False)
+    assert rise == pytest.approx(3e-9, abs=30e-12)
+    assert fall == pytest.approx(5e-9, abs=30e-12)
+
+
+def test_edge_delays_refuse_a_missing_edge():
+    time = uneven_time(1e-6, 0.02e-9)
+    vin = 0.1 * np.sin(2 * np.pi * FREQ * time)
+    vout = square(time, 3e-9, 5e-9)
+    vout[(time > 0.5e-6) & (time < 0.56e-6)] = 0.0
+    with pytest.raises(MeasureError, match="0 output edges"):
+        sm.edge_delays(time, vin, vout, VDD / 2, 0.2e-6, 0.9e-6)
+
+
+def test_edge_delays_refuse_a_doubled_edge():
+    time = uneven_time(1e-6, 0.02e-9)
+    vin = 0.1 * np.sin(2 * np.pi * FREQ * time)
+    vout = square(time, 3e-9, 5e-9)
+    vout[(time > 0.5095e-6) & (time < 0.510e-6)] = 0.0
+    with pytest.raises(MeasureError, match="2 output edges"):
+        sm.edge_delays(time, vin, vout, VDD / 2, 0.2e-6, 0.9e-6)
+
+
+# trip points
+
+def ramp(up_trip, down_trip):
+    time = uneven_time(20e-6, 5e-9)
+    vin = np.interp(time, [0, 10e-6, 20e-6], [-0.04, 0.04, -0.04])
+    going_up = time < 10e-6
+    high = np.where(going_up, vin >= up_trip, vin > down_trip)
+    return time, vin, np.where(high, VDD, 0.0)
+
+
+def test_trip_points_give_hysteresis_and_offset_with_sign():
+    up, down = sm.trip_points(*ramp(0.014, -0.010), VDD / 2)
+    assert up == pytest.approx(0.014, abs=20e-6)
+    assert down == pytest.approx(-0.010, abs=20e-6)
+
+
+def test_trip_points_refuse_an_output_that_never_switches():
+    time, vin, _ = ramp(0.014, -0.010)
+    with pytest.raises(MeasureError, match="0 rising"):
+        sm.trip_points(time, vin, np.zeros_like(time), VDD / 2)
+
+
+def test_trip_points_refuse_edges_on_the_wrong_side_of_the_peak():
+    time, vin, vout = ramp(0.014, -0.010)
+    with pytest.raises(MeasureError, match="straddle"):
+        sm.trip_points(time, vin, VDD - vout, VDD / 2)
+
+
+# capacitance and means
+
+def rc_record(capacitance, resistance=2e3, stop=2e-6, seed=1):
+    time = uneven_time(stop, 0.1e-9, seed)
+    omega = 2 * np.pi * FREQ
+    response = 1 / (1 + 1j * omega * resistance * capacitance)
+    source = 0.95 + 0.002 * np.sin(omega * time)
+    pin = 0.95 + 0.002 * np.abs(response) * np.sin(omega * time + np.angle(response))
+    return time, source, pin
+
+
+@pytest.mark.parametrize("capacitance", [100e-15, 200e-15])
+def test_input_capacitance_of_an_rc(capacitance):
+    time, source, pin = rc_record(capacitance)
+    measured = sm.input_capacitance(time, source, pin, 2e3, FREQ, 1.5e-6, 5)
+    assert measured == pytest.approx(capacitance, rel=0.005)
+
+
+def test_input_capacitance_sign_follows_the_current():
+    time, source, pin = rc_record(200e-15)
+    assert sm.input_capacitance(time, pin, source, 2e3, FREQ, 1.5e-6, 5) < 0
+
+
+def test_phasor_refuses_a_window_past_the_record():
+    time, source, _ = rc_record(200e-15)
+    with pytest.raises(MeasureError, match="outside the record"):
+        sm.phasor(time, source, FREQ, 1.8e-6, 5)
+
+
+def test_window_mean_of_a_ramp():
+    time = uneven_time(1e-6, 1e-9)
+    assert sm.window_mean(time, 2 * time / 1e-6, 0.2e-6, 0.6e-6) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_record_refuses_nan():
+    time = uneven_time(1e-6, 1e-9)
+    values = np.ones_like(time)
+    values[10] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        sm.window_mean(time, values, 0.2e-6, 0.6e-6)
+
+
+# arbiter threshold
+
+def test_switch_threshold_in_any_order():
+    delays = [-4e-12, -2e-12, -1e-12, 1e-12, 3e-12, 5e-12]
+    decisions = [0, 0, 0, 1, 1, 1]
+    assert sm.switch_threshold(delays, decisions) == pytest.approx(0.0, abs=1e-15)
+    assert sm.switch_threshold(delays[::-1], decisions[::-1]) == pytest.approx(0.0, abs=1e-15)
+    assert sm.switch_threshold([1e-12, -4e-12, 3e-12, -2e-12], [1, 0, 1, 0]) == pytest.approx(-0.5e-12)
+
+
+def test_switch_threshold_refuses_a_non_monotonic_sweep():
+    with pytest.raises(MeasureError, match="monotonic"):
+        sm.switch_threshold([-2e-12, -1e-12, 1e-12, 2e-12], [0, 1, 0, 1])
+
+
+def test_switch_threshold_refuses_a_sweep_without_change():
+    with pytest.raises(MeasureError, match="never changes"):
+        sm.switch_threshold([-2e-12, 2e-12], [1, 1])
+
+
+# whole posts on written records
+
+def write_slicer_case(folder, cin_p=190e-15, cin_n=210e-15, up=0.013, down=-0.011):
+    (folder / "slicer_setup.txt").write_text(
+        "freq = 1e7\nt_start = 1e-6\ncycles = 10\ncin_start = 1.5e-6\ncin_cycles = 5\nresistance = 2000\n")
+    time = uneven_time(2e-6, 0.05e-9)
+    vin = 0.1 * np.sin(2 * np.pi * FREQ * time)
+    write_wrdata(folder / "slicer_tone.txt", time, {
+        "vin": vin, "vout": square(time, 7e-9, 7.5e-9), "supply": np.full_like(time, VDD),
+        "islicer": np.full_like(time, 40e-6), "ipreamp": np.full_like(time, 22e-6)})
+    time, vin, vout = ramp(up, down)
+    write_wrdata(folder / "slicer_ramp.txt", time, {"vin": vin, "vout": vout, "supply": np.full_like(time, VDD)})
+    for name, enabled in (("on", True), ("off", False)):
+        time, sourcep, pinp = rc_record(cin_p, seed=2)
+        _, sourcen, pinn = rc_record(cin_n, seed=2)
+        write_wrdata(folder / f"slicer_cin_{name}.txt", time, {
+            "sourcep": sourcep, "pinp": pinp, "sourcen": 1.9 - sourcen, "pinn": 1.9 - pinn,
+            "vout": np.zeros_like(time), "supply": np.full_like(time, VDD),
+            "islicer": np.full_like(time, 40e-6 if enabled else 22.001e-6),
+            "ipreamp": np.full_like(time, 22e-6)})
+
+
+def test_post_slicer_figures(tmp_path):
+    write_slicer_case(tmp_path)
+    code, figures, stderr = run_post("slicer", tmp_path)
+    assert code == 0, stderr
+    assert figures["delay_ns"] == pytest.approx(7.0, abs=0.03)
+    assert figures["delay_fall_ns"] == pytest.approx(7.5, abs=0.03)
+    assert figures["hysteresis_mv"] == pytest.approx(24.0, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["cin_on_ff"] == pytest.approx(200.0, rel=0.005)
+    assert figures["cin_off_ff"] == pytest.approx(200.0, rel=0.005)
+    assert figures["current_on_ua"] == pytest.approx(18.0, rel=1e-6)
+    assert figures["current_off_ua"] == pytest.approx(0.001, rel=1e-3)
+    assert figures["preamp_ua"] == pytest.approx(22.0, rel=1e-6)
+
+
+def test_post_slicer_sides_in_both_orders(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    write_slicer_case(first, cin_p=150e-15, cin_n=250e-15)
+    write_slicer_case(second, cin_p=250e-15, cin_n=150e-15)
+    assert run_post("slicer", first)[1]["cin_on_ff"] == pytest.approx(200.0, rel=0.005)
+    assert run_post("slicer", second)[1]["cin_on_ff"] == pytest.approx(200.0, rel=0.005)
+
+
+def test_post_slicer_refuses_a_missing_file(tmp_path):
+    write_slicer_case(tmp_path)
+    (tmp_path / "slicer_ramp.txt").unlink()
+    code, figures, stderr = run_post("slicer", tmp_path)
+    assert code != 0 and not figures and "slicer_ramp.txt" in stderr
+
+
+def test_post_slicer_refuses_a_garbled_file(tmp_path):
+    write_slicer_case(tmp_path)
+    path = tmp_path / "slicer_tone.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, stderr = run_post("slicer", tmp_path)
+    assert code != 0 and not figures and "not a number" in stderr
+
+
+def test_post_slicer_refuses_a_toggling_capacitance_run(tmp_path):
+    write_slicer_case(tmp_path)
+    path = tmp_path / "slicer_cin_on.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("vout")
+    row = len(lines) - 10
+    tokens = lines[row].split()
+    tokens[column] = f"{VDD:.12e}"
+    lines[row] = " ".join(tokens)
+    path.write_text("\n".join(lines) + "\n")
+    code, _, stderr = run_post("slicer", tmp_path)
+    assert code != 0 and "low state" in stderr
+
+
+def write_arbiter_case(folder, skew=2e-12, move_run=None):
+    first, period = 10e-9, 100e-9
+    (folder / "arbiter_setup.txt").write_text(f"first = {first}\nperiod = {period}\n")
+    sweep = [-500e-12, -10e-12, -4e-12, 0.0, 1e-12, 3e-12, 4e-12, 10e-12, 500e-12]
+    runs = []
+    for before in (-200e-12, 200e-12):
+        for dt in sweep:
+            runs.append((dt, before))
+    lines = []
+    for k, (dt, before) in enumerate(runs):
+        lines += [f"dt_{k} = {dt}", f"before_{k} = {before}"]
+        time = np.linspace(0, 200e-9, 4001)
+        a = np.where((np.mod(time - first, period) < period / 2) & (time >= first), VDD, 0.0)
+        previous = VDD if before > 0 else 0.0
+        decided = VDD if dt > skew else 0.0
+        lead = np.where(time < first + period + 2e-9, previous, decided)
+        if k == move_run:
+            lead = np.where(time > first + 1.5 * period + 1e-9, VDD - decided, lead)
+        write_wrdata(folder / f"arbiter_{k}.txt", time, {"av": a, "bv": a, "leadv": lead})
+    (folder / "arbiter_runs.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_post_arbiter_skew_and_hold(tmp_path):
+    write_arbiter_case(tmp_path, skew=2e-12)
+    code, figures, stderr = run_post("arbiter", tmp_path)
+    assert code == 0, stderr
+    assert figures["skew_ps"] == pytest.approx(2.0)
+    assert figures["release_moves"] == 0
+    assert figures["arbiter_runs"] == 18
+
+
+def test_post_arbiter_sign_of_skew(tmp_path):
+    write_arbiter_case(tmp_path, skew=-5e-12)
+    assert run_post("arbiter", tmp_path)[1]["skew_ps"] == pytest.approx(-7.0)
+
+
+def test_post_arbiter_counts_a_move_at_the_release(tmp_path):
+    write_arbiter_case(tmp_path, move_run=3)
+    code, figures, stderr = run_post("arbiter", tmp_path)
+    assert code == 0, stderr
+    assert figures["release_moves"] == 1
+
+
+def test_post_arbiter_refuses_a_missing_run(tmp_path):
+    write_arbiter_case(tmp_path)
+    (tmp_path / "arbiter_5.txt").unlink()
+    code, figures, stderr = run_post("arbiter", tmp_path)
+    assert code != 0 and not figures and "arbiter_5.txt" in stderr
+
+
+def test_post_without_folder_fails():
+    code, figures, _ = run_post("slicer", None)
+    assert code != 0 and not figures
