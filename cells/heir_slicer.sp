@@ -34,8 +34,8 @@ xsteern pren held hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xsteerp prep decb hyst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gain stage on 3/8 of a vbn unit, resistor loads of about 38 kohm for a gain near 4.
-* The ota behind it has about 7 mv of offset from its low-vt pfets, and this stage
-* and the preamp divide it by about 30.
+* the comparator behind it has a few mv of offset, and this stage and the preamp
+* divide it by about 30.
 xgainp gainn prep gtail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xgainn gainp pren gtail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xgtail gtail vbn switch vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -44,18 +44,23 @@ xgloadn2 gloadn gainn vss sky130_fd_pr__res_high_po w=0.69 l=40
 xgloadp1 vdd gloadp vss sky130_fd_pr__res_high_po w=0.69 l=40
 xgloadp2 gloadp gainp vss sky130_fd_pr__res_high_po w=0.69 l=40
 
-* comparator, a symmetrical ota on 3/8 of a vbn unit
-xcmpp secn gainp ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmpn secp gainn ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* followers on 1/8 of a vbn unit each take the gain stage's outputs down by a vgs,
+* so that the comparator's drains can fall well below an inverter's threshold
+xshiftp gainps gainp vdd vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshiftn gainns gainn vdd vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshiftbp gainps vbn switch vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xshiftbn gainns vbn switch vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* comparator, a symmetrical ota on 3/8 of a vbn unit. its pmos diodes take about
+* 1.1 v at 1.62 v, which the followers above leave to them.
+xcmpp secn gainps ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmpn secp gainns ctail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xctail ctail vbn switch vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xswitch switch en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* low-vt loads, because the regular pfet's vsg of about 1.1 v leaves the pair no
-* headroom under the gain stage's output at 1.62 v
-xdiodn secn secn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiodp secp secp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsource dec secn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xturn mirror secp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiodn secn secn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiodp secp secp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource dec secn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xturn mirror secp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink dec mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
