@@ -26,11 +26,11 @@ from waves import read_assignments, read_wrdata  # noqa: E402
 TONE_HZ = 10.03e6
 TONE_VPP = 0.2
 TARGET_HZ = 10e6
-T_RELEASE = 1.5e-6
+T_RELEASE = 1.2e-6
 MIN_SUPPLY_UA = 100.0
 PINS = ("v(trim2)", "v(trim1)", "v(trim0)")
 # the logic's vote count; the last votes of each trial give its edge skew
-VOTES = 9
+VOTES = 7
 LOGIC_INSTANCES = ("asense", "asearch", "adrive")
 LOGIC_MODELS = ("sense", "search", "drive")
 LOGIC = [ROOT / "benches" / "heir_trim_search_cosim.sv", ROOT / "rtl" / "heir_trim_search.sv"]
@@ -43,8 +43,9 @@ def compile_logic(work):
         raise BenchError(f"iverilog printed warnings, see {log}")
 
 
-def static_deck(lines):
-    """The search deck's netlist without the logic, and ac at every code and trial state."""
+def static_deck(lines, trial_codes):
+    """The search deck's netlist without the logic, and ac at every code and at the trial
+    codes with the half unit in."""
     out = []
     for line in lines:
         words = line.lower().split()
@@ -61,13 +62,13 @@ def static_deck(lines):
     out += ["alter rlow_en 1k", "op", "let supply_ua = -1e6 * i(vsupply)", 'echo "supply_ua = $&supply_ua" > bias.txt',
             "save v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.n1p) v(xdut.xcore.n1n)",
             "set wr_singlescale", "set wr_vecnames"]
-    for half in (0, 1):
+    for half, codes in ((0, search.CODES), (1, trial_codes)):
         out += [f"alter rhighh {'1k' if half else '1g'}", f"alter rlowh {'1g' if half else '1k'}"]
-        for code in search.CODES:
+        for code in codes:
             for bit in (2, 1, 0):
                 high = code >> bit & 1
                 out += [f"alter rhigh{bit} {'1k' if high else '1g'}", f"alter rlow{bit} {'1g' if high else '1k'}"]
-            out += ["ac dec 40 100k 100meg",
+            out += ["ac dec 40 1meg 100meg",
                     "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
                     "let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))",
                     f"wrdata ac_{'h' if half else 'c'}{code}.txt h band"]
@@ -82,11 +83,16 @@ def ngspice(work, name, lines):
         raise BenchError(f"ngspice reported an error, see {log}")
 
 
-def simulate(work, header, netlist, tone_vpp):
+def simulate(work, header, netlist, tone_vpp, vdd):
     deck = compose(ROOT / "benches" / "trimsearch.sp", header, netlist).splitlines()
     deck.insert(3, f".param tone_hz={TONE_HZ:.6g} tone_vpp={tone_vpp:.6g} t_release={T_RELEASE:.6g}")
     ngspice(work, "search", deck)
-    ngspice(work, "static", static_deck(deck))
+    wave = read_wrdata(work / "search.txt")
+    for name in ("v(done)", "v(th)", "v(ref_clk)", "v(xdut.xcore.node1_clk)") + PINS:
+        if name not in wave:
+            raise hm.MeasureError(f"search.txt: no vector {name}")
+    _, code = search.outcome(wave["time"], wave["v(done)"], [wave[name] for name in PINS], vdd, T_RELEASE)
+    ngspice(work, "static", static_deck(deck, [trial for trial, _ in search.trials(code)]))
     supply = read_assignments(work / "bias.txt")
     hm.check_supply([value for key, value in supply.items() if key == "supply_ua"], MIN_SUPPLY_UA)
 
@@ -108,10 +114,9 @@ def figures(work, vdd):
     bits = [wave[name] for name in PINS]
     elapsed, code = search.outcome(time, wave["v(done)"], bits, vdd, T_RELEASE)
 
-    responses = {}
-    for half in (0, 1):
-        for code_ac in search.CODES:
-            responses[half, code_ac] = response(work / f"ac_{'h' if half else 'c'}{code_ac}.txt")
+    responses = {(0, code_ac): response(work / f"ac_c{code_ac}.txt") for code_ac in search.CODES}
+    for trial, _ in search.trials(code):
+        responses[1, trial] = response(work / f"ac_h{trial}.txt")
     fc = {code_ac: hm.corner_frequency(*responses[0, code_ac][:2]) for code_ac in search.CODES}
     nearest = search.nearest_code(fc, TARGET_HZ)
     freq, _, band = responses[0, code]
@@ -149,7 +154,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     tone_vpp = float(os.environ.get("SIGNOFF_TONE_VPP", TONE_VPP))
     compile_logic(work)
-    simulate(work, header, netlist, tone_vpp)
+    simulate(work, header, netlist, tone_vpp, vdd)
     for name, value in figures(work, vdd):
         print(f"{name} = {value:.6g}")
 

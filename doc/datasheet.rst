@@ -58,13 +58,59 @@ Pins
      - Common-mode level for the driving stage, gate loads only
    * - trim2, trim1, trim0
      - input
-     - Static capacitor trim, 100 is mid-scale, a higher code raises the corner
+     - Capacitor trim, 100 is mid-scale, a higher code raises the corner; driven by the
+       search logic
+   * - th
+     - input
+     - Half-LSB unit on both nodes, in while high; driven by the search logic
+   * - slicer_en
+     - input
+     - Turns the slicers' comparators on; driven by the search logic
+   * - ref_clk
+     - output
+     - The input slicer's output, the reference tone squared, clock of the search logic
+   * - lead
+     - output
+     - The arbiter's decision, high when node 1's rising edge came first
    * - vdd
      - supply
      - 1.62 to 1.98 V
    * - vss
      - supply
      - Ground
+
+The search logic heir_trim_search sits between the chip's pins and the filter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - ref_clk of the filter
+   * - rst_n
+     - input
+     - Power-on reset, active low, released while the clock is stopped
+   * - search_en
+     - input
+     - Static, 1 runs the search after reset, 0 passes trim_pins through
+   * - trim_pins[2:0]
+     - input
+     - Static trim pins of the chip
+   * - lead
+     - input
+     - lead of the filter, taken on clk's falling edge
+   * - trim[2:0], half
+     - output
+     - To trim2 to trim0 and th of the filter
+   * - slicer_en
+     - output
+     - To slicer_en of the filter
+   * - done
+     - output
+     - The search has finished and the code is held
 
 Operating conditions
 ====================
@@ -97,10 +143,10 @@ Every figure below comes from one ``signoff run`` of each configuration (signoff
 and signoff/heir_core.toml). In the filter's runs, heir_bias, heir_gm and heir_cmfb are the
 netlists that Magic extracts from their layouts (extracted core), while heir_cap and
 heir_vcm are simulated from their schematics, because they are not drawn. The corners are the
-five locked ones (tt; ff_rchigh_hot, ss_rclow_cold, ff_rchigh_cold and ss_rclow_hot at the
-ends of process, passives, temperature and supply) and two more that bound the corner
-frequency, ss_rchigh_hot (ss, high passives, 105 C, 1.62 V) and sf_rclow_cold (sf, low
-passives, 0 C, 1.98 V). Rows marked with samples add fixed-seed mismatch draws. Min and Max
+five locked ones: tt, ss_rchigh_hot (ss, high passives, 105 C, 1.62 V, the lowest corner
+frequency), sf_rclow_cold (sf, low passives, 0 C, 1.98 V, the highest), ff_rchigh_cold (ff,
+high passives, 0 C, 1.62 V, linearity) and fs_rclow_hot (fs, low passives, 105 C, 1.62 V,
+headroom and noise). Rows marked with samples add fixed-seed mismatch draws. Min and Max
 are taken over every corner, supply and sample that the row runs, and Typ over the tt runs.
 The model's rows compare the model, simulated in Icarus, with the transistors of the same
 corner.
@@ -117,7 +163,9 @@ Corner frequency and trim
    Response at the five locked corners, trim code 100.
 
 The trim switches binary-weighted MIM units on both integrating nodes, each node the same
-share of its own capacitance, so Q stays within 0.69 to 0.73 at every code. The table gives
+share of its own capacitance, so Q stays within 0.69 to 0.725 at every code and corner.
+heir_gatecap gives node 2 the same share of gate capacitance as node 1, so the MIM's own
+spread moves both nodes alike and does not move Q. The table gives
 the corner frequency in MHz at each code, from the model bench's transistor runs at each
 corner's own supply, with the spread of Q over the eight codes.
 
@@ -129,6 +177,73 @@ corner's own supply, with the spread of Q over the eight codes.
 
 Code 111 brings the lowest corners back above 10 MHz and code 000 the highest below it, so a
 part can be trimmed to within half a step (about 6.5%) of 10 MHz at every corner.
+
+Power-on trim search
+====================
+
+At power-on the filter can set its own trim code against a reference tone at its input. The
+tone is 10.03 MHz, 200 mVpp differential, with its common mode at vcm, and must be applied
+through the same source as the signal. The chip must hold search_en low whenever the tone
+is absent, because the slicers would otherwise run on noise or a droop signal.
+
+Two identical slicers (heir_slicer) square the input pins and node 1, and an arbiter
+(heir_arbiter) beside them decides which rising edge came first. Node 1 is the band-pass
+output of the loop and is in phase with the input near w0, so lead = 1 means that w0 lies
+above the tone and the capacitance must grow. The search logic (rtl/heir_trim_search.sv,
+hardened by the stock OpenROAD flow) is clocked by the input slicer.
+
+The sequence is:
+
+1. rst_n low holds the code at 100, the half unit out, the slicers' comparators off and done
+   low.
+2. With search_en high, the release of rst_n turns the comparators on. After START_WAIT
+   reference cycles the half unit is switched in.
+3. Bits 2, 1 and 0 are tried in turn. Each trial sets its bit, waits TRIAL_WAIT cycles and
+   takes a majority of SAMPLES readings of lead, each taken half a reference period after
+   the edges. lead = 1 clears the bit.
+4. done rises, the code is applied with the half unit out, and the comparators turn off,
+   which stops the clock.
+
+With the half unit in, trial code c sits at the capacitance midpoint between codes c - 1
+and c, so the search returns the code nearest in capacitance to the one whose balance lies at
+the tone. With search_en low, trim_pins pass to the capacitors unchanged. With no clock the
+code stays at 100 and done low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Product value
+   * - START_WAIT
+     - 8 reference cycles
+   * - TRIAL_WAIT
+     - 8 reference cycles
+   * - SAMPLES
+     - 7
+   * - Whole search
+     - 53 reference cycles, 5.3 us
+
+The tone's frequency is placed at the middle of the spread of the corner frequency against
+the balance frequency. The trimsearch bench measures each trial's edge skew during its votes
+and, with the trial state's small-signal phase, the frequency at which node 1 would balance
+at the tone's amplitude. Over the trials of the five corners, the corner frequency at the
+half state lies between 0.979 and 1.016 of that balance (``signoff sim
+signoff/heir_biquad.toml trimsearch``, extracted core), whose middle puts the tone at
+10.03 MHz.
+
+The table gives the search at each corner from ``signoff run signoff/heir_biquad.toml``
+(trimsearch bench, extracted core, the logic as RTL in Icarus through d_cosim).
+
+.. include:: datasheet/search.rst
+
+.. figure:: datasheet_search.png
+
+   One search at tt: the trim code, the half unit and done, and both slicer outputs over
+   the last trial's votes.
+
+The slicers' preamplifiers stay biased when the comparators are off, so node 1's
+capacitance barely changes between the search and normal use (cin_on_ff and cin_off_ff of
+the slicer bench).
 
 Supply sensitivity
 ==================

@@ -229,3 +229,58 @@ OUT_CM. outp and outn are OUT_CM plus and minus half the output, rounded apart, 
 differed from twice OUT_CM in the last bit at some parameter values. The testbench failed
 at 4 of the 60 crossing corners of the first model crossing run, none of them a sign-off
 corner. The sum is now compared within 1 nV.
+
+Q spread over the MIM corners
+-----------------------------
+
+At the new corners Q ran from 0.683 (ss_rchigh_hot, code 111) to 0.729 (sf_rclow_cold,
+code 111), against 0.69 to 0.725. A run at tt with the resistor and capacitor corners set
+apart showed the capacitor corner alone moving Q from 0.692 (high) to 0.722 (low), and the
+resistor corner not at all. Node 1 carried much more gate and junction capacitance for its
+MIM than node 2, so a MIM corner moved C1 and C2 by different fractions. The node-1 slicer
+made this worse (0.720 to 0.756). heir_gatecap, six NMOS gate fingers of 12 by 3 um on
+each side of node 2, gives node 2 node 1's share of gate capacitance, and node 2's fixed
+MIM shrank by as much. Q now spans 0.695 (fs_rclow_hot, 1.62 V) to 0.719 (sf_rclow_cold),
+and the corner frequency at code 100 spans 7.61 to 11.98 MHz instead of 7.17 to 12.58.
+
+Slicer comparator on low-threshold PMOS
+---------------------------------------
+
+The first slicer loaded its comparator with pfet_01v8_lvt diodes, because a pfet_01v8
+diode takes about 1.1 V at 1.62 V and left the NMOS pair no headroom under the gain
+stage's output, which sits 0.15 V below the supply. The filter is built from nfet_01v8,
+pfet_01v8, res_high_po and cap_mim_m3_1 only. Current-source loads from a local mirror
+were tried first and never tripped, because the pair's drains could not fall below its
+source, about 1.1 V, which is above an inverter's threshold. NMOS followers now take the
+gain stage's outputs down by a Vgs, and the symmetrical comparator runs on pfet_01v8
+diodes. Offset, hysteresis and delay hold at all five corners (hysteresis 23.8 to 30.2 mV).
+
+Search transient and ac runs in one deck
+----------------------------------------
+
+The trim search bench first ran its ac analyses after the transient in the same deck, so
+that both saw one mismatch draw. A d_cosim instance cannot be run a second time: each
+later analysis printed "This VVP simulation has already run", and in two mismatch samples
+ngspice stopped responding after eight ac runs, with no time-out of its own. The ac runs
+now take a second deck, the same netlist without the logic and its bridges, which draw no
+mismatch.
+
+Search transient three times slower with the logic in the loop
+--------------------------------------------------------------
+
+With any XSPICE instance in a circuit, ngspice cuts trtol from 7 to 1 for the whole
+circuit. The search transient took 212 s at tt against 65 s with trtol at 7 (set xtrtol=7)
+and found the same code at the same time within 1 ns. The bridges and the logic have no
+truncation error, so the analog part keeps the default of every other bench.
+
+Search figures rejected on a sound run
+--------------------------------------
+
+Three measurement faults were met on the first runs of the search bench, each refusing a
+run whose circuit had worked. done was required above 90% of the supply on every point
+after it crossed half the supply, which its own 100 ps edge breaks; it is now required to
+stay above half the supply, and the pins are read from 5 ns later. The band-pass phase of
+node 1 was required to start between 45 and 135 degrees, but at fs_rclow_hot node 2's loss
+leaves node 1 a DC path and 36 degrees at 100 kHz; a lead between 0 and 180 degrees is now
+accepted. The skew of each trial took its last nine reference edges, the last of which
+ends the trial after the slicers have turned off; that edge is now left out.

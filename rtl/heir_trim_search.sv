@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module heir_trim_search #(
-    parameter int START_WAIT = 16,
-    parameter int TRIAL_WAIT = 12,
-    parameter int SAMPLES = 9
+    parameter int START_WAIT = 8,
+    parameter int TRIAL_WAIT = 8,
+    parameter int SAMPLES = 7
 ) (
     input  logic       clk,
     input  logic       rst_n,
