@@ -23,7 +23,7 @@ from model import BenchError, compose, run  # noqa: E402
 from waves import read_assignments, read_wrdata  # noqa: E402
 
 # the tone sits where the trimmed corners centre on 10 MHz over the corners
-TONE_HZ = 10.03e6
+TONE_HZ = 9.94e6
 TONE_VPP = 0.2
 TARGET_HZ = 10e6
 T_RELEASE = 1.2e-6

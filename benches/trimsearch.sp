@@ -61,7 +61,7 @@ rlow_en slicer_en 0 1g
 * truncation error, so the analog part keeps the default of every other bench
 set xtrtol=7
 save v(vdd) v(done) v(trim2) v(trim1) v(trim0) v(th) v(slicer_en) v(ref_clk) v(lead) v(xdut.xcore.node1_clk)
-tran 0.1n 7u 0 1n
+tran 0.1n 7.2u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata search.txt v(vdd) v(done) v(trim2) v(trim1) v(trim0) v(th) v(slicer_en) v(ref_clk) v(lead) v(xdut.xcore.node1_clk)

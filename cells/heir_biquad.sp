@@ -1,5 +1,5 @@
 .subckt heir_biquad_open inp inn outp outn vcm trim2 trim1 trim0 th slicer_en ref_clk lead vdd vss
-+ cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=2.09 node1_trim_w=6.12 node2_fixed_w=2.5
++ cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=2.12 node1_trim_w=6.22 node2_fixed_w=2.55
 
 * the capacitor cells take the fixed sizes above, tuned for fc and q at typical with the
 * slicer on node 1 and the gate capacitance on node 2; node 1's trim unit is tuned for a

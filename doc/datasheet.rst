@@ -182,7 +182,7 @@ Power-on trim search
 ====================
 
 At power-on the filter can set its own trim code against a reference tone at its input. The
-tone is 10.03 MHz, 200 mVpp differential, with its common mode at vcm, and must be applied
+tone is 9.94 MHz, 200 mVpp differential, with its common mode at vcm, and must be applied
 through the same source as the signal. The chip must hold search_en low whenever the tone
 is absent, because the slicers would otherwise run on noise or a droop signal.
 
@@ -217,19 +217,19 @@ code stays at 100 and done low.
    * - START_WAIT
      - 8 reference cycles
    * - TRIAL_WAIT
-     - 8 reference cycles
+     - 6 reference cycles
    * - SAMPLES
      - 7
    * - Whole search
-     - 53 reference cycles, 5.3 us
+     - 47 reference cycles, 4.7 us, from the first reference edge after rst_n rises
 
 The tone's frequency is placed at the middle of the spread of the corner frequency against
 the balance frequency. The trimsearch bench measures each trial's edge skew during its votes
 and, with the trial state's small-signal phase, the frequency at which node 1 would balance
 at the tone's amplitude. Over the trials of the five corners, the corner frequency at the
-half state lies between 0.979 and 1.016 of that balance (``signoff sim
+half state lies between 0.986 and 1.027 of that balance (``signoff sim
 signoff/heir_biquad.toml trimsearch``, extracted core), whose middle puts the tone at
-10.03 MHz.
+9.94 MHz.
 
 The table gives the search at each corner from ``signoff run signoff/heir_biquad.toml``
 (trimsearch bench, extracted core, the logic as RTL in Icarus through d_cosim).

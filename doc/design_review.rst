@@ -234,3 +234,88 @@ Third set: the first circuit on the sweep's corners
      - startup bench record: the meter reads under 0.2 uA of reverse current at any
        instant of the ramp. Met.
 
+
+Fourth set: the drawn core measured, and the power-on trim search
+-----------------------------------------------------------------
+
+These cases come from a run of the landed filter on a fresh clone and from a reading of the
+plan's section on the power-on trim search. Figures are from ``signoff run
+signoff/heir_biquad.toml`` on the circuit of this revision (heir_bias, heir_gm and heir_cmfb
+extracted, the other cells from their schematics) unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and state
+   * - 20
+     - The configuration held seven corners, two of them added by the project, and the
+       crossings' worst corner for noise, passband gain and common-mode gain
+       (fs_rclow_hot) was in none.
+     - medium
+     - The five locked corners are tt, ss_rchigh_hot, sf_rclow_cold, ff_rchigh_cold and
+       fs_rclow_hot, and signoff/heir_biquad.toml adds none. Rows that named old corners
+       moved to the new ones, and the model's parameter files were written for the five.
+     - Every row at the five corners (see the README's results). Met.
+   * - 21
+     - The datasheet gave Q as sqrt(C2/C1).
+     - low
+     - With node 1 damped, Q = sqrt(C1/C2).
+     - doc/datasheet.rst. Met.
+   * - 22
+     - The model had no half-unit state and no node-1 output, so the logic bench could not
+       reproduce the search's rounding or the detector.
+     - high
+     - The model gained the half input with w0 and Q at the eight half states, fitted from
+       the trim bench's runs with the half unit in, and node-1 outputs scaled so that node 1
+       equals the input at w0. The logic bench's slicer models resolve crossings by
+       interpolation and carry an offset and a delay.
+     - logic bench: 360 tones over the five corners' parameters, 7380 checks, 0 failures,
+       worst edge error 0.83 ps. Met.
+   * - 23
+     - The detector's budget does not close within 5% of C1 with 18 um2 devices, and a
+       slicer whose enable cuts its input stage changes C1 between search and use.
+     - high
+     - The preamplifier is always biased and only the stages after it are enabled. Its
+       input pair is 36 um2 a side, about 196 fF, since node 1 has too little removable MIM
+       for the 90 um2 that 0.5 mV needs; node 1's MIM was re-centred with it, and node 2's
+       gate capacitance balances it (case 27's Q).
+     - slicer bench: sigma(Vos) 0.84 mV over 16 samples at tt (worst 1.42 mV), above the
+       0.5 mV aimed at. Input capacitance 187 to 204 fF, on and off within 12 fF.
+       trim_search_mismatch holds the result. Partly met.
+   * - 24
+     - At ss_rchigh_hot code 110 gave 8.95 MHz, so a one-code miss left the window.
+     - high
+     - With Q held and node 2's gate share equal to node 1's, the MIM corners narrow the
+       spread of fc at code 100 to 7.61 to 11.98 MHz; at ss_rchigh_hot code 110 gives
+       9.48 MHz and 111 10.83 MHz. trim_search_mismatch draws at tt, ss_rchigh_hot and
+       sf_rclow_cold.
+     - trim bench and trim_search_mismatch. Met.
+   * - 25
+     - A flop of the hardened logic sees clk after the clock tree and node 1's edge after an
+       input buffer, which skews the decision by 1 to 4% of w0.
+     - high
+     - heir_arbiter orders the two slicers' rising edges in transistors beside them and
+       holds its decision; the logic takes lead half a period later on clk's falling edge,
+       as an input with a 5 ns delay in the SDC.
+     - trimsearch bench with the arbiter in every run, and the flow's slack rows. Met.
+   * - 26
+     - With no tone, slicers without hysteresis clock the logic on noise or a droop signal.
+     - medium
+     - About 25 mV of hysteresis in both slicers (23.8 to 30.2 mV over the corners); the
+       chip holds search_en low with no tone.
+     - slicer bench; the logic bench's no-tone case. Met.
+   * - 27
+     - The detector balances the frequency where node 1 is in phase with the input, not fc,
+       and the ratio of the two ranged from 0.955 to 1.006 with Q from 0.683 to 0.72.
+     - high
+     - Q is held within 0.69 to 0.725 at every code and corner (the q_corners row) by the
+       gate capacitance on node 2, and the tone is placed at the middle of the measured spread
+       of fc against the balance.
+     - trimsearch bench: fc over the small-signal in-phase frequency at the code found 0.975
+       to 1.006; fc over the measured balance 0.986 to 1.027 over the trials; tone at
+       9.94 MHz. Met.

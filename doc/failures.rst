@@ -240,8 +240,14 @@ resistor corner not at all. Node 1 carried much more gate and junction capacitan
 MIM than node 2, so a MIM corner moved C1 and C2 by different fractions. The node-1 slicer
 made this worse (0.720 to 0.756). heir_gatecap, six NMOS gate fingers of 12 by 3 um on
 each side of node 2, gives node 2 node 1's share of gate capacitance, and node 2's fixed
-MIM shrank by as much. Q now spans 0.695 (fs_rclow_hot, 1.62 V) to 0.719 (sf_rclow_cold),
-and the corner frequency at code 100 spans 7.61 to 11.98 MHz instead of 7.17 to 12.58.
+MIM shrank by as much. The corner frequency at code 100 now spans 7.58 to 11.95 MHz instead
+of 7.17 to 12.58.
+
+The first re-centring left Q rising with the code (0.7157 at 000 to 0.7229 at 111 at tt),
+and the q_corners row missed at fs_rclow_hot, codes 000 and 001 (0.6886 in the first CI run
+of this revision). Node 1's trim unit grew from 6.12 to 6.22 um and its fixed part shrank
+from 2.30 to 2.12 um, which flattens Q over the codes. Q over every code and corner now spans
+0.6930 (fs_rclow_hot, 000) to 0.7203 (sf_rclow_cold, 000).
 
 Slicer comparator on low-threshold PMOS
 ---------------------------------------
@@ -284,3 +290,25 @@ node 1 was required to start between 45 and 135 degrees, but at fs_rclow_hot nod
 leaves node 1 a DC path and 36 degrees at 100 kHz; a lead between 0 and 180 degrees is now
 accepted. The skew of each trial took its last nine reference edges, the last of which
 ends the trial after the slicers have turned off; that edge is now left out.
+
+Search unfinished at the end of the transient
+---------------------------------------------
+
+With counts of 8, 8 and 7 cycles and a transient of 7 us, done never rose at ss_rchigh_hot
+and in 8 of its 16 mismatch samples, so those runs gave no figure. The slicers' comparators
+there take 0.7 us after slicer_en rises to give their first edge, against about 0.1 us at
+tt. TRIAL_WAIT became 6 cycles (47 cycles in all), and the transient runs to 7.2 us; done
+rises by 6.5 us at ss_rchigh_hot. The same run found a trial stretch of code 000 while the
+pins changed from 100 to 010, because the bridges' outputs do not switch at one instant;
+stretches shorter than 20 ns are no longer taken as trials.
+
+Edge timing at the search transient's step
+------------------------------------------
+
+The search transient runs with a 1 ns largest step and the default trtol, to keep CI within
+its time. A run at tt of the deck of that time (counts of 16, 12 and 9 cycles) with a 0.1 ns
+step and trtol 1 (1045 s, outside CI)
+gave the same code and search time within 0.4 ns, and trial skews of 2.14, -2.28 and
+0.07 ns against 2.33, -2.35 and -0.01 ns. Single edges in the coarse run scatter by up to
+0.9 ns, which the seven-reading vote averages; the mean skew of a trial differs by at most
+0.19 ns (0.7% of w0).

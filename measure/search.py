@@ -121,8 +121,11 @@ def trials(code):
     return found
 
 
-def trial_windows(time, half, bits, vdd):
-    """(start, stop, code) of each stretch with the half unit in and the pins still."""
+def trial_windows(time, half, bits, vdd, shortest=20e-9):
+    """(start, stop, code) of each stretch with the half unit in and the pins still.
+
+    Stretches shorter than shortest are the pins passing through other codes while they
+    switch, and are left out."""
     time, half = _pair("time", time, "half", half, complex_ok=False)
     if len(bits) != 3:
         raise MeasureError(f"{len(bits)} trim pins, expected 3")
@@ -134,4 +137,5 @@ def trial_windows(time, half, bits, vdd):
     changes = np.flatnonzero(np.diff(state)) + 1
     starts = np.concatenate(([0], changes))
     stops = np.concatenate((changes, [time.size - 1]))
-    return [(float(time[a]), float(time[b]), int(state[a])) for a, b in zip(starts, stops) if state[a] >= 0]
+    return [(float(time[a]), float(time[b]), int(state[a])) for a, b in zip(starts, stops)
+            if state[a] >= 0 and time[b] - time[a] >= shortest]

@@ -2,7 +2,7 @@
 
 module heir_trim_search #(
     parameter int START_WAIT = 8,
-    parameter int TRIAL_WAIT = 8,
+    parameter int TRIAL_WAIT = 6,
     parameter int SAMPLES = 7
 ) (
     input  logic       clk,

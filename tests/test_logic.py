@@ -117,7 +117,7 @@ def test_bench_on_known_parameters(tmp_path, monkeypatch, capsys):
     shutil.copy(IDEAL, params / "ideal.svh")
     status, output = run_bench(tmp_path, monkeypatch, capsys, params)
     assert status == 0, output.err
-    for line in ("corners = 1", "tones = 72", "failures = 0", "cycles_to_done = 53", "unknown_outputs = 0"):
+    for line in ("corners = 1", "tones = 72", "failures = 0", "cycles_to_done = 47", "unknown_outputs = 0"):
         assert line in output.out.splitlines()
 
 

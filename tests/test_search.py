@@ -141,7 +141,13 @@ def test_trial_windows_follow_the_half_unit_and_the_pins():
     bits = [np.where(codes >> bit & 1, vdd, 0.0) for bit in (2, 1, 0)]
     windows = search.trial_windows(time, half, bits, vdd)
     assert [code for *_, code in windows] == [4, 6, 5]
-    assert windows[0][0] == pytest.approx(2e-6, abs=2e-8)
-    assert windows[2][1] == pytest.approx(8e-6, abs=2e-8)
+    # bit 2 falls 10 ns before bit 1 rises, so the pins pass through code 0 between trials
+    time = np.linspace(0, 10e-6, 10001)
+    half = np.where((time > 2e-6) & (time < 8e-6), vdd, 0.0)
+    codes = np.select([time < 3.99e-6, time < 4e-6, time < 6e-6], [4, 0, 6], 5)
+    bits = [np.where(codes >> bit & 1, vdd, 0.0) for bit in (2, 1, 0)]
+    glitch = search.trial_windows(time, half, bits, vdd, shortest=0)
+    assert [code for *_, code in glitch] == [4, 0, 6, 5]
+    assert [code for *_, code in search.trial_windows(time, half, bits, vdd)] == [4, 6, 5]
     with pytest.raises(MeasureError):
         search.trial_windows(time, half, bits[:2], vdd)

@@ -5,15 +5,19 @@ SKY130, the anti-alias filter ahead of a processor's supply-droop monitor ADC. A
 self-biased beta multiplier holds the transconductance of every gm cell to a fixed multiple
 of 1/R from one res_high_po resistor, so the corner frequency follows the product of that
 resistor and the MIM capacitance instead of mobility and threshold. A 3-bit capacitor trim
-on static pins switches about 10% of each node's capacitance a step near mid-scale.
+switches about 10% of each node's capacitance a step near mid-scale, set from static pins or
+by a power-on search against a 9.94 MHz reference tone at the input.
 
 ```
               node 1 (C1)                      node 2 (C2 = out)
  inp/inn --[G1]--+--------------[G3]---------------+----+-- outp/outn
-                 |  [GQ] damping, node 1 to itself  |    |
-                 +<-------------[G2]----------------+    +-- next stage
-              [CMFB1]  [cap x3]                 [CMFB2] [cap x6]
-                 |                                  |
+    |            |  [GQ] damping, node 1 to itself  |    |
+    |            +<-------------[G2]----------------+    +-- next stage
+    |         [CMFB1]  [cap x3]                 [CMFB2] [cap x6] [gatecap]
+    |            |
+ [slicer]    [slicer]        power-on search: ref_clk, lead --> heir_trim_search (RTL)
+    +--> ref_clk ---> [arbiter] --> lead          trim2..0, th, slicer_en <--+
+                 node1_clk --^
              heir_bias (beta multiplier, R) --vbp/vbn--> every cell
              heir_vcm  (replica of tail and input) --vcm--> CMFBs, driver
 ```
@@ -91,7 +95,10 @@ cells/heir_biquad.sp wires them.
 | heir_bias | 1:4 beta multiplier of four narrow and sixteen wide units (W=15 L=4, each a copy of one input device), R of four 5.73 um res_high_po segments (about 1 kOhm), an NMOS cascode on the wide device biased from a res_high_po level, cascoded PMOS mirrors, current-injection start-up, vbp and vbn |
 | heir_gm | NMOS input pair split in halves for an A B B A row, L=4 tail, PMOS loads split into a fixed part on vbp and a controlled part on vcmfb |
 | heir_cmfb | 2 MOhm resistive sense with MIM shunts, NMOS error pair into a folded NMOS diode, a mirror of seven units into the vcmfb diode |
-| heir_cap | one side's MIM (fixed units and seven binary trim units) with trim switches and their inverters; node 1's cells take their own unit sizes |
+| heir_cap | one side's MIM (fixed units, seven binary trim units and a half unit for the search) with their switches and inverters; each node's cells take their own fixed size |
+| heir_gatecap | six NMOS gate fingers on each side of node 2, which give node 2 node 1's share of gate capacitance so that Q holds over the MIM's spread |
+| heir_slicer | always-biased preamplifier of 36 um2 a side, a resistor-loaded gain stage, followers, a comparator with about 25 mV of hysteresis and an inverter to full swing; everything after the preamplifier is enabled by en |
+| heir_arbiter | mutual-exclusion element on the two slicers' rising edges through equal inverters, a metastability filter and a latch that holds lead |
 | heir_vcm | vcm from a replica of the input device over a saturated tail replica and a res_high_po level |
 
 | Port | Direction | Description |
@@ -99,7 +106,11 @@ cells/heir_biquad.sp wires them.
 | inp, inn | input | differential input, common mode at vcm, 200 mVpp differential full scale |
 | outp, outn | output | node 2, common mode near vcm, drives a buffered ADC input |
 | vcm | output | common-mode level for the driving stage, gates only |
-| trim2, trim1, trim0 | input | static capacitor trim, 100 is mid-scale, a higher code raises the corner |
+| trim2, trim1, trim0 | input | capacitor trim, 100 is mid-scale, a higher code raises the corner; from the search logic |
+| th | input | half-LSB unit of both nodes, in while high; from the search logic |
+| slicer_en | input | turns the slicers' comparators on; from the search logic |
+| ref_clk | output | the input slicer's output, the clock of the search logic |
+| lead | output | the arbiter's decision, high when node 1's rising edge came first |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The layouts are Magic Tcl scripts in layout/, which place the kit's device generators and
@@ -127,6 +138,24 @@ capacitance-midpoint rule. It also covers a reset during a search, the static pi
 missing tone. A second testbench starts the logic from unknown inputs and counts unknown
 outputs.
 
+## Power-on trim search
+
+Two identical slicers square the input pins and node 1, the band-pass output of the loop,
+and an arbiter in transistors decides which rising edge came first. The search logic,
+rtl/heir_trim_search.sv, is clocked by the input slicer and tries the three bits MSB first
+with the half unit in, so each trial sits at the capacitance midpoint between two codes. It
+waits 8 reference cycles after reset, then 6 cycles after each trial code and takes a
+majority of 7 readings of lead; the whole search takes 47 cycles, 4.7 us. done then rises,
+the code is applied with the half unit out, and the slicers turn off. With search_en low
+the static pins pass through. The chip must hold search_en low whenever the tone is absent.
+
+The logic is hardened by the stock OpenROAD flow for sky130hd from flow/run.sh (`make
+flow`), timed at the slow and fast libraries with a 5% derate. In ngspice the trimsearch
+bench runs the whole filter from its supply ramp with the RTL in Icarus through d_cosim,
+then the ac circuit at every static code and at each trial state.
+
+![heir_trim_search](doc/heir_trim_search_layout.png)
+
 ## Use
 
 Set-up and the main job (Python packages, then the layouts, the configuration check and one
@@ -149,7 +178,9 @@ doc/crossings/.
 
 ## Tools
 
-The project needs ngspice, Magic, Icarus Verilog and Verilator (the model), Python 3 with
+The project needs ngspice, Magic, Icarus Verilog and Verilator (the model and the search
+logic), OpenROAD-flow-scripts at $FLOW_HOME with OpenROAD, OpenSTA and Yosys (the search
+logic's flow), Python 3 with
 NumPy, pytest and Matplotlib (the datasheet's curves), the SKY130 kit under $PDK_ROOT, and
 `signoff`, the sign-off command installed on the design machines, which holds every figure to the locked rows in signoff/heir_biquad.limits.toml and
 signoff/heir_core.limits.toml and runs DRC, LVS and extraction with KLayout, Magic and
