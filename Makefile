@@ -43,7 +43,7 @@ trim:
 headroom:
 	signoff sim signoff/heir_biquad.toml headroom --schematic --corner tt,ss_rchigh_hot,sf_rclow_cold,ff_rchigh_cold,fs_rclow_hot --samples 0
 
-CROSSINGS := ac tone cmfb noise startup slicer arbiter model
+CROSSINGS := ac tone cmfb noise startup model
 NETLIST ?= extracted
 CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSINGS))
 

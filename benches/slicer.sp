@@ -22,7 +22,9 @@ rsourcen sourcen inn 2k
 ven enable 0 {vdd}
 renable enable en 1k
 
-* the slicer's own supply current, read beside its preamp's tail current
+* the slicer's own supply current, read beside its preamp's tail current. The tail is
+* probed by its device name, which only the schematic keeps; once the slicer is drawn
+* its extracted netlist renames the device and the probe must follow.
 vslicer vdd slicervdd 0
 xdut inp inn out en vbn slicervdd 0 heir_slicer
 

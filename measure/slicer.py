@@ -148,20 +148,30 @@ def input_capacitance(time, source, pin, resistance, freq, t_start, cycles):
 
 
 def switch_threshold(delays, decisions):
-    """Delay at which a decision turns from 0 to 1: midway between the largest delay
-    decided 0 and the smallest decided 1. All 0s must lie below all 1s."""
+    """Delay at which a decision turns from 0 to 1, and the decisions that disagree.
+
+    The threshold is the split of the sorted delays with the fewest 1s below it and 0s
+    above it, taken midway between its neighbours; ties are averaged. Near a balanced
+    mutex a decision can turn on the simulator's time step, so the count of decisions on
+    the wrong side of the split is returned beside it.
+    """
     delays = np.asarray(delays, float)
     decisions = np.asarray(decisions)
     if delays.ndim != 1 or delays.size != decisions.size or not np.all(np.isfinite(delays)):
         raise MeasureError("delays and decisions do not pair up")
     if not np.all(np.isin(decisions, (0, 1))):
         raise MeasureError("a decision is neither 0 nor 1")
-    zeros, ones = delays[decisions == 0], delays[decisions == 1]
-    if zeros.size == 0 or ones.size == 0:
-        raise MeasureError("the sweep never changes the decision")
-    if zeros.max() >= ones.min():
-        raise MeasureError(f"decisions are not monotonic: 0 at {zeros.max():.4g}, 1 at {ones.min():.4g}")
-    return float((zeros.max() + ones.min()) / 2)
+    order = np.argsort(delays, kind="stable")
+    delays, decisions = delays[order], decisions[order]
+    if np.any(np.diff(delays) == 0):
+        raise MeasureError("a delay is given twice")
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise MeasureError("the sweep does not run from a decision of 0 to one of 1")
+    # split k puts delays[:k] on the 0 side
+    wrong = [np.sum(decisions[:k] == 1) + np.sum(decisions[k:] == 0) for k in range(1, delays.size)]
+    best = np.flatnonzero(np.array(wrong) == min(wrong)) + 1
+    midpoints = (delays[best - 1] + delays[best]) / 2
+    return float(np.mean(midpoints)), int(min(wrong))
 
 
 def _vector(data, path, name):
@@ -233,8 +243,16 @@ def post_slicer(folder):
             ("out_off_v", out_off)]
 
 
+def _first_after(time, values, level, rising, start, path, name):
+    edges = crossings(time, values, level, rising)
+    edges = edges[edges > start]
+    if edges.size == 0:
+        raise MeasureError(f"{path}: no {'rising' if rising else 'falling'} edge of {name} after {start:.4g} s")
+    return float(edges[0])
+
+
 def post_arbiter(folder):
-    first, period = _setup(folder / "arbiter_setup.txt", ("first", "period"))
+    (test_start,) = _setup(folder / "arbiter_setup.txt", ("test_start",))
     runs = read_assignments(folder / "arbiter_runs.txt")
     count = len([name for name in runs if name.startswith("dt_")])
     if count == 0:
@@ -244,29 +262,39 @@ def post_arbiter(folder):
     for k in range(count):
         if f"before_{k}" not in runs or f"dt_{k}" not in runs:
             raise MeasureError(f"{folder / 'arbiter_runs.txt'}: run {k} is incomplete")
-        dt, before = runs[f"dt_{k}"], runs[f"before_{k}"]
+        before = runs[f"before_{k}"]
         path = folder / f"arbiter_{k}.txt"
         time, a, b, lead = _load(path, ("av", "bv", "leadv"))
         level = float(np.max(a)) / 2
 
+        # the test is the first pair of rising edges after test_start, a - b apart
+        rise_a = _first_after(time, a, level, True, test_start, path, "a")
+        rise_b = _first_after(time, b, level, True, test_start, path, "b")
+        release = max(_first_after(time, a, level, False, rise_a, path, "a"),
+                      _first_after(time, b, level, False, rise_b, path, "b"))
+        if time[-1] < release + ARBITER_SETTLE:
+            raise MeasureError(f"{path}: the record ends at the release")
+
         # the first cycle must have set the side that its own edges gave
         expected = 1 if before > 0 else 0
-        if int(np.interp(first + period - 1e-9, time, lead) > level) != expected:
+        if int(np.interp(min(rise_a, rise_b) - 1e-9, time, lead) > level) != expected:
             raise MeasureError(f"{path}: the first cycle did not set lead to {expected}")
 
-        t_decide = first + period + max(0.0, -dt) + ARBITER_SETTLE
-        if t_decide >= time[-1]:
-            raise MeasureError(f"{path}: the record ends before the decision is read")
-        after = lead[time >= t_decide]
+        # read after the later rising edge, and held past both falling edges
+        after = lead[time >= max(rise_a, rise_b) + ARBITER_SETTLE]
         decision = int(after[0] > level)
         if np.any((after > level) != bool(decision)):
             moves += 1
-        sweeps.setdefault(expected, []).append((dt, decision))
+        sweeps.setdefault(expected, []).append((rise_a - rise_b, decision))
     if set(sweeps) != {0, 1}:
         raise MeasureError("the runs do not start from both decisions")
-    thresholds = {side: switch_threshold(*zip(*pairs)) for side, pairs in sweeps.items()}
+    thresholds, disorder = {}, 0
+    for side, pairs in sweeps.items():
+        thresholds[side], wrong = switch_threshold(*zip(*pairs))
+        disorder += wrong
     return [("skew_ps", (thresholds[0] + thresholds[1]) / 2 * 1e12),
             ("skew_spread_ps", abs(thresholds[1] - thresholds[0]) * 1e12),
+            ("skew_disorder", disorder),
             ("release_moves", moves),
             ("arbiter_runs", count)]
 

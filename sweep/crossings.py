@@ -10,7 +10,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = (("rctyp", None), ("rclow", "low"), ("rchigh", "high"))
 TEMPS = (("cold", 0), ("hot", 105))
 SUPPLIES = (1.62, 1.98)
-BENCHES = ("ac", "tone", "cmfb", "noise", "startup", "slicer", "arbiter", "model")
+BENCHES = ("ac", "tone", "cmfb", "noise", "startup", "model")
 ROWS = ("signoff/heir_biquad.limits.toml", "signoff/heir_biquad.toml")
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 

@@ -169,19 +169,27 @@ def test_record_refuses_nan():
 def test_switch_threshold_in_any_order():
     delays = [-4e-12, -2e-12, -1e-12, 1e-12, 3e-12, 5e-12]
     decisions = [0, 0, 0, 1, 1, 1]
-    assert sm.switch_threshold(delays, decisions) == pytest.approx(0.0, abs=1e-15)
-    assert sm.switch_threshold(delays[::-1], decisions[::-1]) == pytest.approx(0.0, abs=1e-15)
-    assert sm.switch_threshold([1e-12, -4e-12, 3e-12, -2e-12], [1, 0, 1, 0]) == pytest.approx(-0.5e-12)
+    assert sm.switch_threshold(delays, decisions) == (pytest.approx(0.0, abs=1e-15), 0)
+    assert sm.switch_threshold(delays[::-1], decisions[::-1]) == (pytest.approx(0.0, abs=1e-15), 0)
+    assert sm.switch_threshold([1e-12, -4e-12, 3e-12, -2e-12], [1, 0, 1, 0]) == (pytest.approx(-0.5e-12), 0)
 
 
-def test_switch_threshold_refuses_a_non_monotonic_sweep():
-    with pytest.raises(MeasureError, match="monotonic"):
-        sm.switch_threshold([-2e-12, -1e-12, 1e-12, 2e-12], [0, 1, 0, 1])
+def test_switch_threshold_counts_a_decision_out_of_order():
+    delays = [-6e-12, -4e-12, -3e-12, -2e-12, -1e-12, 2e-12]
+    threshold, wrong = sm.switch_threshold(delays, [0, 0, 1, 0, 1, 1])
+    # two splits leave one decision out of place; their midpoints are averaged
+    assert threshold == pytest.approx((-3.5e-12 - 1.5e-12) / 2)
+    assert wrong == 1
 
 
 def test_switch_threshold_refuses_a_sweep_without_change():
-    with pytest.raises(MeasureError, match="never changes"):
+    with pytest.raises(MeasureError, match="does not run"):
         sm.switch_threshold([-2e-12, 2e-12], [1, 1])
+
+
+def test_switch_threshold_refuses_a_reversed_sweep():
+    with pytest.raises(MeasureError, match="does not run"):
+        sm.switch_threshold([-2e-12, -1e-12, 1e-12, 2e-12], [1, 1, 0, 0])
 
 
 # whole posts on written records
@@ -263,25 +271,32 @@ def test_post_slicer_refuses_a_toggling_capacitance_run(tmp_path):
     assert code != 0 and "low state" in stderr
 
 
+def pulses(time, rises, width=50e-9, ramp=20e-12):
+    """Pulses of VDD with linear edges of ramp, rising at each of rises."""
+    points, levels = [0.0], [0.0]
+    for rise in rises:
+        points += [rise - ramp / 2, rise + ramp / 2, rise + width - ramp / 2, rise + width + ramp / 2]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, points, levels)
+
+
 def write_arbiter_case(folder, skew=2e-12, move_run=None):
-    first, period = 10e-9, 100e-9
-    (folder / "arbiter_setup.txt").write_text(f"first = {first}\nperiod = {period}\n")
+    (folder / "arbiter_setup.txt").write_text("test_start = 100e-9\n")
     sweep = [-500e-12, -10e-12, -4e-12, 0.0, 1e-12, 3e-12, 4e-12, 10e-12, 500e-12]
-    runs = []
-    for before in (-200e-12, 200e-12):
-        for dt in sweep:
-            runs.append((dt, before))
+    runs = [(dt, before) for before in (-200e-12, 200e-12) for dt in sweep]
+    time = np.linspace(0, 190e-9, 19001)
     lines = []
     for k, (dt, before) in enumerate(runs):
-        lines += [f"dt_{k} = {dt}", f"before_{k} = {before}"]
-        time = np.linspace(0, 200e-9, 4001)
-        a = np.where((np.mod(time - first, period) < period / 2) & (time >= first), VDD, 0.0)
+        # the runs file holds the intended dt; the post must take it from the edges
+        lines += [f"dt_{k} = {-dt}", f"before_{k} = {before}"]
+        a = pulses(time, [25e-9, 125e-9])
+        b = pulses(time, [25e-9 - before, 125e-9 - dt])
         previous = VDD if before > 0 else 0.0
         decided = VDD if dt > skew else 0.0
-        lead = np.where(time < first + period + 2e-9, previous, decided)
+        lead = np.where(time < 125e-9 + max(0.0, -dt) + 2e-9, previous, decided)
         if k == move_run:
-            lead = np.where(time > first + 1.5 * period + 1e-9, VDD - decided, lead)
-        write_wrdata(folder / f"arbiter_{k}.txt", time, {"av": a, "bv": a, "leadv": lead})
+            lead = np.where(time > 176e-9, VDD - decided, lead)
+        write_wrdata(folder / f"arbiter_{k}.txt", time, {"av": a, "bv": b, "leadv": lead})
     (folder / "arbiter_runs.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -290,6 +305,7 @@ def test_post_arbiter_skew_and_hold(tmp_path):
     code, figures, stderr = run_post("arbiter", tmp_path)
     assert code == 0, stderr
     assert figures["skew_ps"] == pytest.approx(2.0)
+    assert figures["skew_disorder"] == 0
     assert figures["release_moves"] == 0
     assert figures["arbiter_runs"] == 18
 
