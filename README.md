@@ -24,48 +24,74 @@ by a power-on search against a 9.94 MHz reference tone at the input.
 
 ## Results
 
-The figures come from `signoff run signoff/heir_biquad.toml`, as CI runs it, with the
-drawn core (heir_bias, heir_gm and heir_cmfb) simulated from the netlists that Magic
-extracts from its layouts and heir_vcm and heir_cap from their schematics. That run covers
-the five locked corners and two crossing corners that bound fc (ss_rchigh_hot and
-sf_rclow_cold), fc and noise at both 1.62 and 1.98 V, and 16 fixed-seed mismatch samples
-where a row asks for them. The margin is taken at the worst figure.
+The figures come from `signoff run signoff/heir_biquad.toml`, as `.ci/run` runs it on a fresh
+clone (SIGNOFF PASS, 22 minutes for the whole of CI on 8 cores). The drawn core (heir_bias,
+heir_gm and heir_cmfb) is simulated from the netlists that Magic extracts from its layouts,
+and heir_cap, heir_vcm, heir_slicer, heir_arbiter and heir_gatecap from their schematics.
+The run covers the five locked corners, fc and noise at both 1.62 and 1.98 V, and 16
+fixed-seed mismatch samples where a row asks for them. The margin is taken at the worst
+figure.
 
 | Row | Limit | Bench | tt | Worst, where | Margin |
 |---|---|---|---|---|---|
-| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.54 (1.62 V), 9.59 (1.98 V) MHz | 7.21 MHz, ss_rchigh_hot 1.62 V; 12.67 MHz, sf_rclow_cold 1.98 V | 3.0%, 2.6% |
-| Corner frequency over mismatch | 7 to 13 MHz | ac | 9.45 to 9.72 MHz | 7.24 MHz, ff_rchigh_hot; 12.69 MHz, ss_rclow_cold | 3.4%, 2.4% |
-| Drift, 0 to 105 C | at most 10% (stretch 5%) | drift | 6.82% | | 3.2 points |
-| Output noise, 1 kHz to 20 MHz | at most 200 uV (stretch 150) | noise | 161 uV | 193.0 uV, ss_rclow_hot 1.98 V | 3.5% |
-| HD3, 1 MHz, 200 mVpp | at most -40 dBc | tone | -49.0 dBc | -42.1 dBc, ff_rchigh_cold | 2.1 dB |
-| Gain at 1 MHz from power-up | within 0.5 dB (tt), 1 dB | tone | -0.09 dB | -0.21 dB, ss_rclow_hot | 0.41 dB, 0.79 dB |
-| Supply power | at most 1.2 mW | tone | 0.93 mW | | 23% |
-| CMFB phase margin | at least 55 degrees | cmfb | 83.4 degrees | 78.7 degrees, sf_rclow_cold | 23.7 degrees |
-| Bias core loop gain | below 1 | biasloop | 0.637 | 0.651, ss_rclow_cold; 0.639 over mismatch | 35% |
+| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.53 (1.62 V), 9.57 (1.98 V) MHz | 7.58 MHz, ss_rchigh_hot 1.62 V; 11.95 MHz, sf_rclow_cold 1.98 V | 8.3%, 8.1% |
+| Corner frequency over mismatch | 7 to 13 MHz | ac | 9.47 to 9.66 MHz | 7.54 MHz, ss_rchigh_hot; 12.05 MHz, sf_rclow_cold | 7.7%, 7.3% |
+| Drift, 0 to 105 C | at most 10% (stretch 5%) | drift | 6.77% | | 3.2 points |
+| Output noise, 1 kHz to 20 MHz | at most 200 uV (stretch 150) | noise | 161 uV | 189.0 uV, fs_rclow_hot 1.98 V | 5.5% |
+| HD3, 1 MHz, 200 mVpp | at most -40 dBc | tone | -49.1 dBc | -42.4 dBc, ff_rchigh_cold | 2.4 dB |
+| Gain at 1 MHz from power-up | within 0.5 dB (tt), 1 dB | tone | -0.09 dB | -0.25 dB, fs_rclow_hot | 0.41 dB, 0.75 dB |
+| Supply power, slicers off | at most 1.2 mW | tone | 1.01 mW | | 16% |
+| CMFB phase margin | at least 55 degrees | cmfb | 80.9 degrees | 75.8 degrees, sf_rclow_cold | 20.8 degrees |
+| Bias core loop gain | below 1 | biasloop | 0.637 | 0.648, sf_rclow_cold; 0.639 over mismatch | 35% |
 | Bias settling after 1.62 V | at most 2 us | startup | 0 us | 0 us at every corner and sample | 2 us |
-| Q, trim 100 (project) | 0.69 to 0.73 | ac | 0.706 | | 0.016 |
-| Q at every trim code (project) | 0.69 to 0.73 | trim | 0.705 to 0.707 | | 0.015 |
-| CMFB DC loop gain (project) | at least 10 | cmfb | 44 and 219 | 13.6, ss_rclow_hot node 1 | 36% |
-| Reference current (project) | 14 to 41 uA | startup | 22.3 uA | 16.4 uA, ff_rchigh_cold; 37.0 uA, ss_rclow_hot | 17%, 10% |
+| Trimmed corner frequency | 9 to 11 MHz | trimsearch | 10.54 MHz (code 101) | 9.48 MHz, fs_rclow_hot | 5.3% |
+| Trimmed corner frequency over mismatch | 9 to 11 MHz | trimsearch | 9.50 to 10.63 MHz | 9.50 MHz, ss_rchigh_hot; 10.89 MHz, ss_rchigh_hot sample 5 | 5.6%, 1.0% |
+| Logic bench failures | 0 | logic | 0 of 7380 checks | | |
+| Unknown outputs after reset | 0 | logic | 0 of 2632 checks | | |
+| Setup slack, slow and fast library | at least 0 ns | flow | | 19.21 ns slow, 19.66 ns fast | 19.2 ns |
+| Hold slack, slow and fast library | at least 0 ns | flow | | 0.88 ns slow, 0.20 ns fast | 0.20 ns |
+| Routing and antenna violations | 0 | flow | 0 and 0 | | |
+| Model corner frequency against the transistors, codes 000, 100, 111 | at most 3% | model | 0.11% | 0.13%, sf_rclow_cold | 2.9 points |
+| Q, trim 100 (project) | 0.69 to 0.73 | ac | 0.718 | | 0.012 |
+| Q at every trim code (project) | 0.69 to 0.73 | trim | 0.7176 to 0.7187 | | 0.011 |
+| Q at every code and corner (project) | 0.69 to 0.725 | trim | | 0.6930, fs_rclow_hot 000; 0.7203, sf_rclow_cold 000 | 0.0030, 0.0047 |
+| Search code against the code nearest 10 MHz (project) | within 1 | trimsearch | +1 | +1 tt, -1 fs_rclow_hot | 0 |
+| Search with the tone at 100 mVpp (project) | 9 to 11 MHz | trimsearch | 9.57 MHz (code 100) | | 5.9% |
+| CMFB DC loop gain (project) | at least 10 | cmfb | 44 and 219 | 11.6, fs_rclow_hot node 1 | 16% |
+| Reference current (project) | 14 to 41 uA | startup | 22.3 uA | 16.4 uA, ff_rchigh_cold; 37.1 uA, fs_rclow_hot | 17%, 10% |
 | Reference current over mismatch (project) | 14 to 41 uA | startup | 22.0 to 22.9 uA | | 44% |
-| Trim reach, code 111 (project) | at least 10 MHz at the two lowest corners | trim | | 10.14 MHz, ss_rchigh_hot | 1.4% |
-| Trim reach, code 000 (project) | at most 10 MHz at the two highest corners | trim | | 9.20 MHz, sf_rclow_cold | 8.0% |
+| Trim reach, code 111 (project) | at least 10 MHz at ss_rchigh_hot | trim | | 10.92 MHz | 9.2% |
+| Trim reach, code 000 (project) | at most 10 MHz at sf_rclow_cold | trim | | 8.82 MHz | 12% |
 | Largest trim step (project) | at most 15% | trim | 12.9% | | 2.1 points |
-| Supply term (project, stretch) | at most 0.5% | supply | 0.57% | 4.81%, ss_rclow_hot | missed at six corners |
-| Model corner frequency against the transistors, codes 000, 100, 111 | at most 3% | model | 0.11% | 0.22%, ss_rclow_cold | 2.8 points |
-| Model Q, trim 100 (project) | 0.69 to 0.73 | model | 0.705 | | 0.015 |
+| Supply term (project, stretch) | at most 0.5% | supply | | missed, see doc/failures.rst | |
+| Model Q, trim 100 (project) | 0.69 to 0.73 | model | 0.718 | | 0.012 |
 | Model noise against the transistors' (project) | within 10% | model | -1.9% | -2.0%, ss_rchigh_hot | 8.0 points |
-| Model parameters against the committed files (project) | at most 1% | model | 1e-8% | 4e-8%, ss_rclow_cold | 1 point |
+| Model parameters against the committed files (project) | at most 1% | model | 1e-8% | 3e-8%, sf_rclow_cold | 1 point |
 
 The drift, the noise and the supply term miss their stretch rows, which gate nothing. The
-supply term's attempts are in doc/failures.rst. sigma(fc) over the 16 samples is 0.60%
-at tt, 0.53% at ff_rchigh_hot and 0.61% at ss_rclow_cold at 1.62 V (`signoff sim
-signoff/heir_biquad.toml ac --samples 16`). The model rows compare the real-number model,
-simulated in Icarus from the parameters that the same run extracts, with the transistors.
-signoff/pending, which CI prints, holds only the power-on trim search, which is later work.
+supply term's attempts are in doc/failures.rst. signoff/pending is empty. Every planted fault
+is caught: the resistor on the narrow device (spec:iref, 110 to 249 uA), the swapped
+integrator capacitors (spec:fc, 14.02 MHz at sf_rclow_cold, and spec:model_q, 0.970), the
+search logic keeping a trial bit against lead (spec:logic_bench, 180 failures) and one
+input-pair finger on the wrong output (lvs of heir_core).
+
+The search at each corner, with the tone at 9.94 MHz:
+
+| Corner | Code found | Code nearest 10 MHz | fc at the code found | Search time |
+|---|---|---|---|---|
+| tt | 101 | 100 | 10.54 MHz | 5.05 us |
+| ss_rchigh_hot | 110 | 110 | 9.56 MHz | 5.25 us |
+| sf_rclow_cold | 010 | 010 | 10.13 MHz | 4.95 us |
+| ff_rchigh_cold | 110 | 110 | 10.27 MHz | 5.25 us |
+| fs_rclow_hot | 011 | 100 | 9.48 MHz | 5.05 us |
+
+Over 16 mismatch samples the trimmed corner spans 9.50 to 10.63 MHz at tt (codes 100 and
+101), 9.50 to 10.89 MHz at ss_rchigh_hot (110 in 15 samples, 111 in one) and 10.06 to
+10.21 MHz at sf_rclow_cold (010 in all). The search time counts from the release of rst_n,
+and includes the slicers' start, up to 0.7 us at ss_rchigh_hot.
 
 doc/datasheet.rst is the filter's reference manual, with every row's minimum, typical and
-maximum, the trim table, the supply term, the model and the curves.
+maximum, the trim table, the power-on search, the supply term, the model and the curves.
 
 The drawn core is judged on its own in `signoff run signoff/heir_core.toml`, which passes
 DRC in KLayout's deck and Magic's full rules, LVS, and one row on each cell:
@@ -73,8 +99,8 @@ DRC in KLayout's deck and Magic's full rules, LVS, and one row on each cell:
 | Cell | Row | Worst, where | Area | Wiring capacitance |
 |---|---|---|---|---|
 | heir_bias | reference current 14 to 41 uA | 16.4 uA, ff_rchigh_cold | 8191 um2 | 1176 fF |
-| heir_gm | gm of the cell times the core resistor, 0.72 to 0.90 | 0.749, ss_rclow_hot | 1713 um2 | 178 fF |
-| heir_cmfb | phase margin round one heir_gm, at least 55 degrees | 83.1 degrees, ss_rclow_cold | 6741 um2 | 325 fF |
+| heir_gm | gm of the cell times the core resistor, 0.72 to 0.90 | 0.756, fs_rclow_hot | 1713 um2 | 178 fF |
+| heir_cmfb | phase margin round one heir_gm, at least 55 degrees | 83.3 degrees, sf_rclow_cold | 6741 um2 | 325 fF |
 
 The crossings of the specification's ranges (process tt, ss, ff, sf and fs against low,
 typical and high passives, at 0 and 105 C and both supplies) are run outside CI with
