@@ -253,9 +253,11 @@ percent of the 1.62 V figure (supply bench).
 
 .. include:: datasheet/supply.rst
 
-Most of the term at ss_rclow_hot is the filter's own and not the bias core's. A diagnostic
-run with an ideal cascode on the core's wide device still gave 3.4% there, and at 1.62 V
-the gm cells' loads sit only 0.13 V above Vdsat (doc/failures.rst).
+The term is largest at fs_rclow_hot (5.1%), the corner with the least headroom. At the old
+corner ss_rclow_hot (slow transistors, low passives, 105 C), most of it was found to be the
+filter's own and not the bias core's: a diagnostic run with an ideal cascode on the core's
+wide device still gave 3.4% there, and at 1.62 V the gm cells' loads sat only 0.13 V above
+Vdsat (doc/failures.rst).
 
 Noise
 =====

@@ -63,7 +63,7 @@ figure.
 | Trim reach, code 111 (project) | at least 10 MHz at ss_rchigh_hot | trim | | 10.92 MHz | 9.2% |
 | Trim reach, code 000 (project) | at most 10 MHz at sf_rclow_cold | trim | | 8.82 MHz | 12% |
 | Largest trim step (project) | at most 15% | trim | 12.9% | | 2.1 points |
-| Supply term (project, stretch) | at most 0.5% | supply | | missed, see doc/failures.rst | |
+| Supply term (project, stretch) | at most 0.5% | supply | 0.47% | 5.1%, fs_rclow_hot | missed at four corners |
 | Model Q, trim 100 (project) | 0.69 to 0.73 | model | 0.718 | | 0.012 |
 | Model noise against the transistors' (project) | within 10% | model | -1.9% | -2.0%, ss_rchigh_hot | 8.0 points |
 | Model parameters against the committed files (project) | at most 1% | model | 1e-8% | 3e-8%, sf_rclow_cold | 1 point |
