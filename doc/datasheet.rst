@@ -242,8 +242,60 @@ The table gives the search at each corner from ``signoff run signoff/heir_biquad
    the last trial's votes.
 
 The slicers' preamplifiers stay biased when the comparators are off, so node 1's
-capacitance barely changes between the search and normal use (cin_on_ff and cin_off_ff of
-the slicer bench).
+capacitance barely changes between the search and normal use. The slicer bench drives one
+heir_slicer through 2 kOhm a side from the real bias core, loaded by an arbiter input, at
+10 MHz and 100 mV peak, and sweeps a slow ramp up and down for the trip points. The figures
+below are from ``signoff sim signoff/heir_biquad.toml slicer`` at the five corners
+(schematic, run outside CI, since no row of the filter's configuration holds them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay (ns)
+     - Hysteresis (mV)
+     - Input capacitance on / off (fF)
+     - Current running / off (uA)
+     - Preamplifier (uA)
+   * - tt
+     - 9.5
+     - 25.1
+     - 196.0 / 196.6
+     - 27.7 / 0.0003
+     - 21.9
+   * - ss_rchigh_hot
+     - 11.7
+     - 28.7
+     - 186.9 / 190.9
+     - 26.3 / 0.003
+     - 22.2
+   * - sf_rclow_cold
+     - 8.3
+     - 24.6
+     - 201.1 / 201.2
+     - 33.4 / 0.0001
+     - 26.1
+   * - ff_rchigh_cold
+     - 10.7
+     - 23.8
+     - 195.3 / 197.1
+     - 20.6 / 0.0003
+     - 15.9
+   * - fs_rclow_hot
+     - 10.8
+     - 30.2
+     - 192.2 / 203.9
+     - 37.4 / 0.04
+     - 36.8
+
+The delay runs from the input's zero crossing to the output's rising edge. Both slicers see
+the same signal at balance, so their delays cancel and only their mismatch counts. The
+current excludes the preamplifier, which is counted in the filter's power. Over 16 mismatch
+samples at tt the input-referred offset has a standard deviation of 0.84 mV (worst 1.42 mV),
+against the 0.5 mV that would leave the detector's whole budget to the other terms. The
+input pair is 36 um2 a side, about 196 fF, and 0.5 mV needs about 90 um2 and 450 fF, more
+than node 1 has MIM to give up. The trimmed spread over mismatch is held by the
+trim_search_mismatch row.
 
 Supply sensitivity
 ==================
