@@ -297,6 +297,12 @@ input pair is 36 um2 a side, about 196 fF, and 0.5 mV needs about 90 um2 and 450
 than node 1 has MIM to give up. The trimmed spread over mismatch is held by the
 trim_search_mismatch row.
 
+The arbiter bench drives both inputs through real inverters from one ramp, with a swept time
+difference, after a first cycle won by either side. The decision changes at 0 ps within the
+bench's 1 ps resolution at the five corners (``signoff sim signoff/heir_biquad.toml
+arbiter``, schematic, outside CI), and lead never moves when the mutual-exclusion element
+releases.
+
 Supply sensitivity
 ==================
 
