@@ -108,7 +108,7 @@ def nearest_code(fc_by_code, target):
 
 
 def trials(code):
-    """The three trial codes that end at code, each with the lead that decided it.
+    """The three trial codes that end at code, each with the arbiter decision that settled it.
 
     Each trial sets its bit; lead = 1 (node 1 first) clears it.
     """
