@@ -7,10 +7,10 @@ benches of each block (ac, tone, cmfb, noise and startup) and the model bench ar
 crossing of process (tt, ss, ff, sf, fs), passives (typical, low, high), temperature (0 and
 105 C) and supply (1.62 and 1.98 V), 60 corners, by ``make crossings``. Two runs are
 recorded below. The extracted run simulates heir_bias, heir_gm and heir_cmfb from the
-netlists extracted from their layouts and heir_vcm and heir_cap from their schematics. The
+netlists extracted from their layouts and the other cells from their schematics. The
 schematic run simulates every cell from its schematic, with no wiring of the drawn cells,
 and was made before the model bench joined the crossings, so it has no model figures.
-Both runs are of the circuit as it stands in this revision.
+The extracted run is of the circuit as it stands in this revision.
 
 Each crossing bench runs every row that applies at every corner. ``signoff sim`` also prints
 the rows that the specification holds at typical alone (power, Q at trim code 100), and
@@ -21,7 +21,7 @@ either run.
 Worst cases
 -----------
 
-From the extracted run, each with its crossing:
+From the extracted run of this revision, each with its crossing:
 
 .. list-table::
    :header-rows: 1
@@ -33,17 +33,17 @@ From the extracted run, each with its crossing:
      - Limit
    * - ac
      - fc
-     - 7.21 MHz and 12.67 MHz
-     - ss, high passives, 105 C, 1.62 V; sf, low passives, 0 C, 1.98 V
+     - 7.581 MHz and 11.95 MHz
+     - fs, high passives, 105 C, 1.62 V (ss_rchigh_hot gives 7.581 too); sf, low passives, 0 C, 1.98 V
      - 7 to 13 MHz
    * - ac
      - Q (printed)
-     - 0.688 and 0.724
-     - fs, high passives, 105 C, 1.62 V; ss, low passives, 0 C, 1.98 V
+     - 0.695 and 0.720
+     - fs, low passives, 105 C, 1.62 V; ss, low passives, 0 C, 1.98 V
      - 0.69 to 0.73 at tt only
    * - tone
      - HD3
-     - -42.09 dBc
+     - -42.44 dBc
      - ff, high passives, 0 C, 1.62 V
      - at most -40 dBc
    * - tone
@@ -53,12 +53,12 @@ From the extracted run, each with its crossing:
      - within 1 dB
    * - noise
      - output noise
-     - 193.1 uV
+     - 189.0 uV
      - fs, low passives, 105 C, 1.98 V
      - at most 200 uV
    * - cmfb
      - phase margin
-     - 74.7 degrees
+     - 72.6 degrees
      - ff, low passives, 105 C, 1.98 V
      - at least 55 degrees
    * - cmfb
@@ -78,8 +78,8 @@ From the extracted run, each with its crossing:
      - at most 2 us
    * - model
      - model fc against the transistors, worst of codes 000, 100, 111
-     - 0.22%
-     - ff, low passives, 0 C, 1.62 V
+     - 0.15%
+     - fs, low passives, 105 C, 1.98 V
      - at most 3%
    * - model
      - model noise against the transistors
@@ -87,26 +87,23 @@ From the extracted run, each with its crossing:
      - fs, high passives, 105 C, 1.62 V
      - within 10%
 
-The schematic run gives fc from 7.36 to 12.97 MHz, 2.1 to 2.4% above the extracted figures,
-because it lacks the drawn cells' wiring and the distributed capacitance of the sense
-resistors. Its other worst cases are within a few tenths of the extracted ones: HD3
--42.25 dBc, noise 194.2 uV, phase margin 71.0 degrees, DC loop gain 11.9.
+Three crossings go beyond the five locked corners, none by enough to miss a row: the lowest
+fc at fs with high passives, 105 C and 1.62 V equals ss_rchigh_hot's within 0.0001 MHz; the
+least CMFB phase margin is 72.6 degrees at ff, low passives, 105 C and 1.98 V, against 75.8 at
+sf_rclow_cold; and the highest reference current is 38.1 uA at ss, low passives, 105 C and
+1.98 V, against 37.1 at fs_rclow_hot. The schematic record below is of the circuit of an
+earlier revision (before the slicers, the half unit and heir_gatecap) and was not run again.
 
 What was done
 -------------
 
-The first extracted crossing run put the lowest and highest fc at ss_rchigh_hot and
-sf_rclow_cold, outside the five locked corners. Both crossings are now corners of
-signoff/heir_biquad.toml, so every row that runs at each corner is held there in CI, and the
-trim's reach rows hold at them too. At ss_rchigh_hot code 111 would not have reached 10 MHz,
-and the trim units were grown for it (doc/failures.rst). No block stopped working at any
-crossing.
-
-The first crossing run of the model bench failed at 4 of the 60 crossings, because its
-testbench compared the sum of the two rounded outputs exactly (doc/failures.rst). The
-comparison now has a 1 nV tolerance, and the record below is of the second run, in which
-the model's corner frequency is within 0.01 to 0.22% of the transistors' at every code and
-crossing.
+The crossing runs of the previous revision put the lowest and highest fc at ss_rchigh_hot
+and sf_rclow_cold and the worst noise, passband gain and common-mode gain at fs_rclow_hot;
+these are now three of the five locked corners. In this revision the node-2 gate
+capacitance narrowed the fc spread over the crossings from 7.21 to 12.67 MHz to 7.58 to
+11.95 MHz. The slicers and the trim search are not run at the crossings: the search needs a
+transient of minutes a corner, and the slicer bench takes 2.5 to 3 minutes a run. No block
+stopped working at any crossing.
 
 .. include:: crossings/extracted.rst
 
