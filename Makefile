@@ -32,7 +32,13 @@ unit:
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: build unit signoff
+# one sign-off run a configuration
+signoff-%:
+	signoff run signoff/$*.toml
+
+# the unit tests and each configuration's run side by side, each target's output kept together
+test: build
+	$(MAKE) --no-print-directory -j $(words unit $(CONFIGS)) -Otarget unit $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 sim:
 	signoff sim signoff/heir_biquad.toml $(BENCH) --corner $(CORNER)
@@ -43,8 +49,9 @@ trim:
 headroom:
 	signoff sim signoff/heir_biquad.toml headroom --schematic --corner tt,ss_rchigh_hot,sf_rclow_cold,ff_rchigh_cold,fs_rclow_hot --samples 0
 
-CROSSINGS := ac tone cmfb noise startup model
+CROSSINGS ?= ac tone cmfb noise startup model
 NETLIST ?= extracted
+CROSSING_RECORD ?= $(NETLIST)
 CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSINGS))
 
 crossings:
@@ -52,7 +59,7 @@ crossings:
 	$(PYTHON) sweep/crossings.py config > build/crossings.toml
 	-signoff sim build/crossings.toml $(CROSSINGS) --corner $$($(PYTHON) sweep/crossings.py corners) \
 		--samples 0 -j $(JOBS) $(if $(filter schematic,$(NETLIST)),--schematic) > build/crossings.log 2>&1
-	$(PYTHON) sweep/crossings.py report $(CROSSING_RUN) build/crossings.log $(NETLIST) > doc/crossings/$(NETLIST).rst
+	$(PYTHON) sweep/crossings.py report $(CROSSING_RUN) build/crossings.log $(NETLIST) $(CROSSINGS) > doc/crossings/$(CROSSING_RECORD).rst
 
 # every corner of the run; a corner with no file leaves its params_drift row unmeasured
 MODEL_CORNERS := tt ss_rchigh_hot sf_rclow_cold ff_rchigh_cold fs_rclow_hot
@@ -62,16 +69,22 @@ model-params:
 	$(PYTHON) measure/model_params.py install build/signoff/heir_biquad/spec/model model/params $(MODEL_CORNERS)
 
 # from the last `make signoff`
+# the search figure comes from a gear run of the search at tt, which rings less on its edges
+SEARCH_FIGURE_RUN := build/signoff/heir_biquad.sim.trimsearch_gear
+
 datasheet:
-	$(PYTHON) doc/plot_datasheet.py build/signoff/heir_biquad doc
+	signoff sim signoff/heir_biquad.toml trimsearch_gear --corner tt --samples 0
+	$(PYTHON) doc/plot_datasheet.py build/signoff/heir_biquad doc --search $(SEARCH_FIGURE_RUN) trimsearch_gear \
+		--bench-label "trimsearch=signoff sim signoff/heir_biquad.toml trimsearch_gear"
 	$(PYTHON) doc/datasheet_tables.py build/signoff/heir_biquad build/signoff/heir_core doc/datasheet
 
-# the search logic through the stock OpenROAD flow, and its picture
+# the search logic through the stock OpenROAD flow, its leakage and its picture
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 FLOW_GDS := build/flow/results/sky130hd/heir_trim_search/base/6_final.gds
 
 flow:
 	flow/run.sh
+	$(PYTHON) flow/leakage.py
 	$(LAYOUT_PYTHON) doc/plot_layout.py $(FLOW_GDS) doc/heir_trim_search_layout.png --cell heir_trim_search --width 600 --routed
 
 clean:

@@ -29,7 +29,12 @@ xdriveb4 b driveb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.48
 cloada a 0 5f
 cloadb b 0 5f
 
-xdut a b lead vdd 0 heir_arbiter
+* en low in the operating point, which clears the latch, and high 10 ns before the
+* first cycle, as slicer_en rises ahead of the slicers' first edges
+ven enable 0 pwl(0 0 10n 0 11n {vdd})
+renable enable en 1k
+
+xdut a b lead en vdd 0 heir_arbiter
 cload lead 0 5f
 
 .control

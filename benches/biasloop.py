@@ -68,8 +68,8 @@ def break_loop(netlist_text):
     start, end = find_subckt(lines, CELL)
     ports = [word.lower() for word in lines[start].split()[2:]]
     ports = [word for word in ports if "=" not in word]
-    if len(ports) != 4:
-        raise NetlistError(f"{CELL} has ports {ports}, expected vdd vss vbp vbn")
+    if len(ports) != 5:
+        raise NetlistError(f"{CELL} has ports {ports}, expected vdd vss vbp vbn pd")
     vss = ports[1]
     body = lines[start + 1:end]
     devices = nfets(body)
@@ -114,7 +114,8 @@ def bench_deck(header, subckt, net_a, vdd, vx_ac, ix_ac, record):
 {subckt.replace('{vx_ac}', str(vx_ac)).replace('{ix_ac}', str(ix_ac))}
 vsup sup 0 {vdd}
 rsup sup vdd 1
-xb vdd 0 vbp vbn {CELL}
+xb vdd 0 vbp vbn pd {CELL}
+rpd pd 0 1k
 
 .include {LOADS}
 xloads vdd vbp vbn lp ln meas bias_loads
@@ -156,10 +157,13 @@ def run(deck_path, log_path):
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    work = Path(os.environ["SIGNOFF_DIR"])
-    vdd = os.environ["SIGNOFF_VDD"]
+    try:
+        header, netlist, work, vdd = (os.environ[name] for name in
+                                      ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
+    except KeyError as error:
+        print(f"biasloop: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    netlist, work = Path(netlist).read_text(), Path(work)
 
     try:
         subckt, net_a, wide = break_loop(netlist)

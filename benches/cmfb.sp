@@ -22,16 +22,18 @@ rslicer_en slicer_en 0 1k
 cref ref_clk 0 5f
 clead lead 0 5f
 rslicer_en2 slicer_en2 0 1k
+rpd pd 0 1k
+rpd2 pd2 0 1k
 cref2 ref_clk2 0 5f
 clead2 lead2 0 5f
 
-xdut1 inp inn outp1 outn1 vcm trim2 trim1 trim0 th slicer_en ref_clk lead vdd 0 a1 b1 loop2 loop2 heir_biquad_open
+xdut1 inp inn outp1 outn1 vcm trim2 trim1 trim0 th slicer_en pd ref_clk lead vdd 0 a1 b1 loop2 loop2 heir_biquad_open
 xload1 outp1 outn1 load 0 adc_load
 vx1 b1 a1 dc 0 ac 1
 ix1 0 a1 dc 0 ac 0
 
 * node 2 loop broken, node 1 loop closed
-xdut2 inp2 inn2 outp2 outn2 vcm2 trim2 trim1 trim0 th slicer_en2 ref_clk2 lead2 vdd2 0 loop1 loop1 a2 b2 heir_biquad_open
+xdut2 inp2 inn2 outp2 outn2 vcm2 trim2 trim1 trim0 th slicer_en2 pd2 ref_clk2 lead2 vdd2 0 loop1 loop1 a2 b2 heir_biquad_open
 xload2 outp2 outn2 load 0 adc_load
 rsourcep2 vcm2 inp2 2k
 rsourcen2 vcm2 inn2 2k

@@ -8,8 +8,9 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vload load 0 {vdd}
 
-xb vdd 0 vbp vbn heir_bias
-xvcm vcm vbn vdd 0 heir_vcm
+xb vdd 0 vbp vbn pd heir_bias
+rpd pd 0 1k
+xvcm vcm vbn pd vdd 0 heir_vcm
 
 rtrim2 vdd trim2 1k
 rtrim1 trim1 0 1k
@@ -20,7 +21,7 @@ rsourcep vcm inp 2k
 rsourcen vcm inn 2k
 
 xdut inp inn outp outn vbp vbn loop_in vdd 0 heir_gm
-xsense outp outn vcm loop_out vbn vdd 0 heir_cmfb
+xsense outp outn vcm loop_out vbn pd vdd 0 heir_cmfb
 xload outp outn load 0 adc_load
 xcp1 outp trim2 trim1 trim0 th vdd 0 heir_cap
 xcp2 outp trim2 trim1 trim0 th vdd 0 heir_cap

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Stock OpenROAD flow on the search logic, then OpenSTA at the slow and fast libraries."""
+"""Stock OpenROAD flow on the search logic, then OpenSTA at the slow and fast libraries, and
+the routed logic's leakage against the committed flow/leakage.txt."""
 
 import json
 import math
@@ -10,6 +11,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
+
+import leakage  # noqa: E402
+
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
 CONFIG = ROOT / "flow" / "config.mk"
 WORK_HOME = ROOT / "build" / "flow"
@@ -54,9 +59,7 @@ def worst_slack(text, check):
     return value
 
 
-def sta_problems(text):
-    """Errors and warnings in OpenSTA's output; any of them voids its slacks."""
-    return [line for line in text.splitlines() if re.match(r"\s*(Error|Warning)\b", line)]
+sta_problems = leakage.sta_problems
 
 
 def route_violations(report):
@@ -151,15 +154,15 @@ def run_sta(name, library, variables, work):
             raise ReportError(f"{path} is missing")
     script = work / f"sta_{name}.tcl"
     script.write_text(sta_script(library, netlist, spef, variables["SDC_FILE"]))
-    log = work / f"sta_{name}.log"
-    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ReportError(f"sta exited with {result.returncode}, see {log}")
-    problems = sta_problems(result.stdout + result.stderr)
-    if problems:
-        raise ReportError(f"sta at the {name} library: {problems[0].strip()} (see {log})")
-    return worst_slack(result.stdout, "max"), worst_slack(result.stdout, "min")
+    text = leakage.run_sta(script, work / f"sta_{name}.log", f"sta at the {name} library", ReportError)
+    return worst_slack(text, "max"), worst_slack(text, "min")
+
+
+def leakage_figures(netlist, work, committed=leakage.OUTPUT):
+    """The routed netlist's leakage, and its largest drift from the committed figures."""
+    old = leakage.read_figures(read(committed), committed.name)
+    values = leakage.measure(netlist, work)
+    return {**values, "leak_drift_pct": leakage.drift_pct(values, old)}
 
 
 def read(path):
@@ -172,7 +175,10 @@ def main():
     if not os.environ.get("FLOW_HOME"):
         print("flow: FLOW_HOME is not set", file=sys.stderr)
         return 1
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow_bench")
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("flow: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    work = Path(os.environ["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
 
     flow_log = work / "flow.log"
@@ -210,12 +216,14 @@ def main():
         figures["route_drc_violations"] = drc
         figures["antenna_violations"] = antenna_violations(route_log)
         figures.update(design_size(read(logs / "6_report.json")))
-    except ReportError as error:
+
+        figures.update(leakage_figures(Path(variables["RESULTS_DIR"]) / "6_final.v", work / "leakage"))
+    except (ReportError, leakage.LeakageError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {value:.5g}" if name.startswith("leak_") else f"{name} = {value}")
     return 0
 
 

@@ -5,8 +5,9 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-xb vdd 0 vbp vbn heir_bias
-xvcm vcm vbn vdd 0 heir_vcm
+xb vdd 0 vbp vbn pd heir_bias
+rpd pd 0 1k
+xvcm vcm vbn pd vdd 0 heir_vcm
 
 * bench loads of the bias outputs; the meter's four vbp units carry one unit current
 xloads vdd vbp vbn lp ln meas bias_loads

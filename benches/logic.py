@@ -3,6 +3,7 @@
 every corner of the run, then its reset test, both in Icarus."""
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 import subprocess
@@ -24,7 +25,10 @@ BENCH_SOURCES = [ROOT / "model" / "heir_biquad.sv"] + LOGIC + [
 RESET_SOURCES = LOGIC + [ROOT / "tb" / "heir_trim_search_reset_tb.sv"]
 BENCH_TOP = "heir_trim_search_tb"
 RESET_TOP = "heir_trim_search_reset_tb"
-BENCH_FIGURES = ("tones", "checks", "cycles_to_done", "worst_edge_error_ps", "failures")
+BENCH_FIGURES = ("tones", "checks", "cycles_to_done", "worst_edge_error_ps", "pd_runs", "pd_restarts", "pd_kept",
+                 "cycles_after_wake", "failures")
+SUMMED = ("tones", "checks", "pd_runs", "pd_restarts", "pd_kept", "failures")
+WORST = ("cycles_to_done", "cycles_after_wake", "worst_edge_error_ps")
 RESET_FIGURES = ("reset_checks", "unknown_outputs")
 MEASURED = ("worst_edge_error_ps",)
 PROBLEM = re.compile(r"^\s*(error|warning|fatal)\s*:", re.IGNORECASE | re.MULTILINE)
@@ -65,6 +69,15 @@ def report_lines(text, prefix, count, name, source, each=True):
     if (len(lines) != count) if each else ((count == 0) != (not lines) or len(lines) > count):
         raise BenchError(f"{source}: {name} = {count} with {len(lines)} '{prefix}' lines")
     return lines
+
+
+def check_counts(counts, source):
+    """Every part of the bench ran, and every pd run ended one way or the other."""
+    if counts["tones"] == 0 or counts["checks"] == 0 or counts["pd_runs"] == 0:
+        raise BenchError(f"{source}: nothing was checked")
+    if counts["pd_restarts"] + counts["pd_kept"] != counts["pd_runs"]:
+        raise BenchError(f"{source}: {counts['pd_runs']} pd runs, {counts['pd_restarts']} restarted and "
+                         f"{counts['pd_kept']} kept")
 
 
 def corners(limits=LIMITS):
@@ -111,8 +124,7 @@ def bench_at(work, corner, params_dir):
     text, log = simulate(work, f"logic_{corner}", BENCH_TOP, [params] + BENCH_SOURCES, [f"+corner={corner}"])
     counts = parse_figures(text, BENCH_FIGURES, log)
     failed = report_lines(text, "fail:", counts["failures"], "failures", log)
-    if counts["tones"] == 0 or counts["checks"] == 0:
-        raise BenchError(f"{log}: nothing was checked")
+    check_counts(counts, log)
     return counts, failed
 
 
@@ -130,21 +142,28 @@ def main(argv=None):
     parser.add_argument("--params", type=Path, default=PARAMS, help="folder of the corners' parameter files")
     parser.add_argument("--corners", help="comma-separated corners, default every corner of the run")
     args = parser.parse_args(argv)
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("logic: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    work = Path(os.environ["SIGNOFF_DIR"])
 
     try:
         work.mkdir(parents=True, exist_ok=True)
         names = args.corners.split(",") if args.corners else corners()
-        totals = {"tones": 0, "checks": 0, "failures": 0, "cycles_to_done": 0, "worst_edge_error_ps": 0.0}
+        totals = {name: 0 for name in BENCH_FIGURES}
         lines = []
-        for corner in names:
-            counts, failed = bench_at(work, corner, args.params.resolve())
-            for name in ("tones", "checks", "failures"):
+        # the corners and the reset test are separate Icarus runs, so they run side by side
+        with ThreadPoolExecutor(max_workers=len(names) + 1) as pool:
+            runs = [pool.submit(bench_at, work, corner, args.params.resolve()) for corner in names]
+            reset_run = pool.submit(reset_test, work)
+            results = [run.result() for run in runs]
+            reset, unknown = reset_run.result()
+        for counts, failed in results:
+            for name in SUMMED:
                 totals[name] += counts[name]
-            for name in ("cycles_to_done", "worst_edge_error_ps"):
+            for name in WORST:
                 totals[name] = max(totals[name], counts[name])
             lines += failed
-        reset, unknown = reset_test(work)
         lines += unknown
     except (BenchError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)

@@ -40,6 +40,14 @@ class BenchError(Exception):
     pass
 
 
+def setting(name):
+    """A value that signoff must set for every run; a bench never falls back to a default."""
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
 def compose(deck, header, netlist):
     """A testbench deck with the corner's header and cells, its includes made absolute."""
     lines = deck.read_text().splitlines()

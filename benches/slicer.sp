@@ -1,21 +1,23 @@
-* heir_slicer on the bias core: delay at the reference tone, trip points, input capacitance and currents
+* heir_slicer on the bias core: trip points, delay at the reference tone, input capacitance on and off
 .include bias_loads.sp
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-xbias vdd 0 vbp vbn heir_bias
+xbias vdd 0 vbp vbn pd heir_bias
+rpd pd 0 1k
 xloads vdd vbp vbn pload nload meas bias_loads
 vpload pload 0 1.0
 vnload nload 0 0.3
 vmeas meas 0 {0.6*vdd}
-xvcm vcm vbn vdd 0 heir_vcm
+xvcm vcm vbn pd vdd 0 heir_vcm
 
-* differential source at vcm through 2 kohm a side: a slow ramp in series with a tone
-vrampp rampp vcm pwl(0 0 1 0)
-vrampn rampn vcm pwl(0 0 1 0)
-vtonep sourcep rampp sin(0 0.05 10meg)
-vtonen sourcen rampn sin(0 -0.05 10meg)
+* differential source at vcm through 2 kohm a side: a slow ramp in series with the tone,
+* which also carries the unit of the ac runs
+vramp diff tone pwl(0 0 1 0)
+vtone tone 0 dc 0 ac 1 sin(0 0.1 10meg)
+esourcep sourcep vcm diff 0 0.5
+esourcen sourcen vcm diff 0 -0.5
 rsourcep sourcep inp 2k
 rsourcen sourcen inn 2k
 
@@ -29,23 +31,40 @@ vslicer vdd slicervdd 0
 xdut inp inn out en vbn slicervdd 0 heir_slicer
 
 * next stage: an arbiter input and 5 ff
-xarbiter out idle lead vdd 0 heir_arbiter
+xarbiter out idle lead en vdd 0 heir_arbiter
 ridle idle 0 1k
 cload out 0 5f
 
+* node 1's capacitor cells at code 100, half unit out, for c1. The widths are those of
+* node 1 in heir_biquad_open.
+.param node1_fixed_w=2.12 node1_trim_w=6.22
+vnode1 node1 vcm dc 0 ac 0
+xc1 node1 trim2 trim1 trim0 th vdd 0 heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc2 node1 trim2 trim1 trim0 th vdd 0 heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+xc3 node1 trim2 trim1 trim0 th vdd 0 heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
+rtrim2 vdd trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+rth th 0 1k
+
+* with en high and no input the comparator holds either state, and the operating point
+* takes the low one only with a hint
+.nodeset v(xdut.dec)=0
+
+* gear damps the ringing that trapezoidal integration leaves after the output's edges
+.options method=gear
+
 .control
-save v(inp) v(inn) v(sourcep) v(sourcen) v(out) v(vdd) i(vslicer) @m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
 echo "freq = 1e7" > slicer_setup.txt
-echo "t_start = 1e-6" >> slicer_setup.txt
-echo "cycles = 10" >> slicer_setup.txt
-echo "cin_start = 1.5e-6" >> slicer_setup.txt
-echo "cin_cycles = 5" >> slicer_setup.txt
 echo "resistance = 2000" >> slicer_setup.txt
+echo "t_start = 0.04e-6" >> slicer_setup.txt
+echo "t_stop = 0.26e-6" >> slicer_setup.txt
 
-* running at the reference tone, 100 mv peak differential
-tran 0.05n 2u
+* delay at the reference tone, 200 mvpp differential
+save v(inp) v(inn) v(out) v(vdd) i(vslicer) @m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]
+tran 0.2n 0.3u
 let vin = v(inp) - v(inn)
 let vout = v(out)
 let supply = v(vdd)
@@ -54,44 +73,73 @@ let ipreamp = @m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]
 wrdata slicer_tone.txt vin vout supply islicer ipreamp
 
 * slow ramp from -40 to +40 mv differential and back, 8 mv/us
-alter @vtonep[sin] = [ 0 0 10meg ]
-alter @vtonen[sin] = [ 0 0 10meg ]
-alter @vrampp[pwl] = [ 0 -0.02 0.5u -0.02 10.5u 0.02 20.5u -0.02 ]
-alter @vrampn[pwl] = [ 0 0.02 0.5u 0.02 10.5u -0.02 20.5u 0.02 ]
-tran 5n 20.5u
+alter @vtone[sin] = [ 0 0 10meg ]
+alter @vramp[pwl] = [ 0 -0.04 0.5u -0.04 10.5u 0.04 20.5u -0.04 ]
+tran 20n 20.5u
 let vin = v(inp) - v(inn)
 let vout = v(out)
 let supply = v(vdd)
 wrdata slicer_ramp.txt vin vout supply
+alter @vramp[pwl] = [ 0 0 1 0 ]
 
-* input capacitance from 4 mv peak differential, inside the hysteresis, after a
-* start 30 mv below it so that the comparator holds its low state
-alter @vrampp[pwl] = [ 0 -0.015 0.5u 0 ]
-alter @vrampn[pwl] = [ 0 0.015 0.5u 0 ]
-alter @vtonep[sin] = [ 0 0.002 10meg 1u ]
-alter @vtonen[sin] = [ 0 -0.002 10meg 1u ]
-tran 0.1n 2u
-let sourcep = v(sourcep)
-let sourcen = v(sourcen)
-let pinp = v(inp)
-let pinn = v(inn)
-let vout = v(out)
-let supply = v(vdd)
-let islicer = i(vslicer)
-let ipreamp = @m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]
-wrdata slicer_cin_on.txt sourcep pinp sourcen pinn vout supply islicer ipreamp
+* input capacitance at 10 mhz, enabled and disabled, each about its own operating
+* point, then c1 alone
+save all
+op
+let out_on = v(out)
+echo "out_on = $&out_on" > slicer_ac.txt
+ac lin 1 10meg 10meg
+let sourcep_re = real(v(sourcep))
+let sourcep_im = imag(v(sourcep))
+let inp_re = real(v(inp))
+let inp_im = imag(v(inp))
+let sourcen_re = real(v(sourcen))
+let sourcen_im = imag(v(sourcen))
+let inn_re = real(v(inn))
+let inn_im = imag(v(inn))
+echo "on_sourcep_re = $&sourcep_re" >> slicer_ac.txt
+echo "on_sourcep_im = $&sourcep_im" >> slicer_ac.txt
+echo "on_inp_re = $&inp_re" >> slicer_ac.txt
+echo "on_inp_im = $&inp_im" >> slicer_ac.txt
+echo "on_sourcen_re = $&sourcen_re" >> slicer_ac.txt
+echo "on_sourcen_im = $&sourcen_im" >> slicer_ac.txt
+echo "on_inn_re = $&inn_re" >> slicer_ac.txt
+echo "on_inn_im = $&inn_im" >> slicer_ac.txt
 
-* the same, disabled
 alter ven dc = 0
-tran 0.1n 2u
-let sourcep = v(sourcep)
-let sourcen = v(sourcen)
-let pinp = v(inp)
-let pinn = v(inn)
-let vout = v(out)
-let supply = v(vdd)
-let islicer = i(vslicer)
-let ipreamp = @m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]
-wrdata slicer_cin_off.txt sourcep pinp sourcen pinn vout supply islicer ipreamp
+op
+let out_off = v(out)
+let current_off = i(vslicer) - @m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]
+echo "out_off = $&out_off" >> slicer_ac.txt
+echo "current_off = $&current_off" >> slicer_ac.txt
+ac lin 1 10meg 10meg
+let sourcep_re = real(v(sourcep))
+let sourcep_im = imag(v(sourcep))
+let inp_re = real(v(inp))
+let inp_im = imag(v(inp))
+let sourcen_re = real(v(sourcen))
+let sourcen_im = imag(v(sourcen))
+let inn_re = real(v(inn))
+let inn_im = imag(v(inn))
+echo "off_sourcep_re = $&sourcep_re" >> slicer_ac.txt
+echo "off_sourcep_im = $&sourcep_im" >> slicer_ac.txt
+echo "off_inp_re = $&inp_re" >> slicer_ac.txt
+echo "off_inp_im = $&inp_im" >> slicer_ac.txt
+echo "off_sourcen_re = $&sourcen_re" >> slicer_ac.txt
+echo "off_sourcen_im = $&sourcen_im" >> slicer_ac.txt
+echo "off_inn_re = $&inn_re" >> slicer_ac.txt
+echo "off_inn_im = $&inn_im" >> slicer_ac.txt
+
+alter @vtone[acmag] = 0
+alter @vnode1[acmag] = 1
+ac lin 1 10meg 10meg
+let node1_re = real(v(node1))
+let node1_im = imag(v(node1))
+let inode1_re = real(i(vnode1))
+let inode1_im = imag(i(vnode1))
+echo "c1_node1_re = $&node1_re" >> slicer_ac.txt
+echo "c1_node1_im = $&node1_im" >> slicer_ac.txt
+echo "c1_current_re = $&inode1_re" >> slicer_ac.txt
+echo "c1_current_im = $&inode1_im" >> slicer_ac.txt
 .endc
 .end

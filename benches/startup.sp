@@ -5,7 +5,8 @@ heir_bias start-up from a 10 us supply ramp
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd} 20u {vdd})
 rsup sup vdd 1
 
-xb vdd 0 vbp vbn heir_bias
+xb vdd 0 vbp vbn pd heir_bias
+rpd pd 0 1k
 
 * the meter's drain follows the supply, so it never conducts backwards while the
 * supply ramps

@@ -17,10 +17,12 @@ rsourcen sourcen inn 2k
 
 * search detector off, its outputs loaded by the logic's inputs
 rslicer_en slicer_en 0 1k
+* powered up: pd held low by the chip's driver
+rpd pd 0 1k
 cref ref_clk 0 5f
 clead lead 0 5f
 
-xdut inp inn outp outn vcm trim2 trim1 trim0 th slicer_en ref_clk lead vdd 0 heir_biquad
+xdut inp inn outp outn vcm trim2 trim1 trim0 th slicer_en pd ref_clk lead vdd 0 heir_biquad
 vload load 0 {vdd}
 xload outp outn load 0 adc_load
 

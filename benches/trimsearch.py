@@ -7,7 +7,7 @@ its bridges left out, because a d_cosim instance cannot be run twice. Mixed-sign
 instances draw no mismatch, so both decks draw the same sample.
 """
 
-import os
+import argparse
 import re
 import subprocess
 import sys
@@ -17,16 +17,23 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import numpy as np  # noqa: E402
+
 import heir_measure as hm  # noqa: E402
 import search  # noqa: E402
-from model import BenchError, compose, run  # noqa: E402
+from model import BenchError, compose, run, setting  # noqa: E402
 from waves import read_assignments, read_wrdata  # noqa: E402
 
 # the tone sits where the trimmed corners centre on 10 MHz over the corners
 TONE_HZ = 9.94e6
-TONE_VPP = 0.2
 TARGET_HZ = 10e6
 T_RELEASE = 1.2e-6
+# done rises by 6.66 us at the slowest corner and sample
+T_STOP = 6.9e-6
+# after a pd pulse: the slicers' restart, the wake wait and a whole search
+T_AFTER_PD = 9.5e-6
+TRAN = "tran 0.1n 6.9u 0 1n"
+XTRTOL = "set xtrtol=7"
 MIN_SUPPLY_UA = 100.0
 PINS = ("v(trim2)", "v(trim1)", "v(trim0)")
 # the logic's vote count; the last votes of each trial give its edge skew
@@ -68,7 +75,7 @@ def static_deck(lines, trial_codes):
             for bit in (2, 1, 0):
                 high = code >> bit & 1
                 out += [f"alter rhigh{bit} {'1k' if high else '1g'}", f"alter rlow{bit} {'1g' if high else '1k'}"]
-            out += ["ac dec 40 1meg 100meg",
+            out += ["ac dec 40 1meg 40meg",
                     "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
                     "let band = (v(xdut.xcore.n1p) - v(xdut.xcore.n1n)) / (v(inp) - v(inn))",
                     f"wrdata ac_{'h' if half else 'c'}{code}.txt h band"]
@@ -83,9 +90,33 @@ def ngspice(work, name, lines):
         raise BenchError(f"ngspice reported an error, see {log}")
 
 
-def simulate(work, header, netlist, tone_vpp, vdd):
+def only_line(deck, text):
+    lines = [k for k, line in enumerate(deck) if line.strip().lower() == text]
+    if len(lines) != 1:
+        raise BenchError(f"trimsearch.sp has {len(lines)} lines '{text}'")
+    return lines[0]
+
+
+def search_deck(header, netlist, tone_vpp, pulse, method="trap"):
+    """The search deck, with pd held low or pulsed high over pulse = (start, stop) in s.
+
+    Under gear the truncation tolerance goes back to ngspice's 1: with the relaxed one, gear's
+    damping holds back the arbiter's regeneration and its decisions come out wrong.
+    """
     deck = compose(ROOT / "benches" / "trimsearch.sp", header, netlist).splitlines()
-    deck.insert(3, f".param tone_hz={TONE_HZ:.6g} tone_vpp={tone_vpp:.6g} t_release={T_RELEASE:.6g}")
+    pd_start, pd_stop = pulse if pulse else (1.0, 2.0)
+    t_stop = pd_stop + T_AFTER_PD if pulse else T_STOP
+    deck.insert(3, f".param tone_hz={TONE_HZ:.6g} tone_vpp={tone_vpp:.6g} t_release={T_RELEASE:.6g}"
+                   f" pd_start={pd_start:.6g} pd_stop={pd_stop:.6g}")
+    deck[only_line(deck, TRAN)] = f"tran 0.1n {t_stop:.6g} 0 1n"
+    if method == "gear":
+        deck[only_line(deck, XTRTOL)] = "* trtol left at 1 under gear"
+        deck.insert(only_line(deck, ".control"), ".options method=gear")
+    return deck
+
+
+def simulate(work, header, netlist, tone_vpp, vdd, pulse=None, method="trap"):
+    deck = search_deck(header, netlist, tone_vpp, pulse, method)
     ngspice(work, "search", deck)
     wave = read_wrdata(work / "search.txt")
     for name in ("v(done)", "v(th)", "v(ref_clk)", "v(xdut.xcore.node1_clk)") + PINS:
@@ -105,14 +136,30 @@ def response(path):
     return data["frequency"], data["h"], data["band"]
 
 
-def figures(work, vdd):
+def pulse_in_last_trial(time, wave, vdd, pd_start):
+    """pd must rise while the third trial runs: half unit in, its trial bit 0 set, done low."""
+    at = {name: float(np.interp(pd_start, time, wave[name])) for name in ("v(th)", "v(trim0)", "v(done)")}
+    if not (at["v(th)"] > vdd / 2 and at["v(trim0)"] > vdd / 2 and at["v(done)"] < vdd / 2):
+        raise hm.MeasureError(f"pd rose at {pd_start * 1e6:.3g} us outside the last trial: "
+                              + ", ".join(f"{name} {value:.3g} V" for name, value in at.items()))
+
+
+def figures(work, vdd, pulse=None):
     wave = read_wrdata(work / "search.txt")
     for name in ("v(done)", "v(th)", "v(ref_clk)", "v(xdut.xcore.node1_clk)") + PINS:
         if name not in wave:
             raise hm.MeasureError(f"search.txt: no vector {name}")
     time = wave["time"]
     bits = [wave[name] for name in PINS]
-    elapsed, code = search.outcome(time, wave["v(done)"], bits, vdd, T_RELEASE)
+    if pulse:
+        pulse_in_last_trial(time, wave, vdd, pulse[0])
+        keep = time >= pulse[1]
+        time, bits, done = time[keep], [bit[keep] for bit in bits], wave["v(done)"][keep]
+        # the record restarts at its first point after pd has fallen
+        elapsed, code = search.outcome(time, done, bits, vdd, time[0])
+        elapsed += time[0] - pulse[1]
+    else:
+        elapsed, code = search.outcome(time, wave["v(done)"], bits, vdd, T_RELEASE)
 
     responses = {(0, code_ac): response(work / f"ac_c{code_ac}.txt") for code_ac in search.CODES}
     for trial, _ in search.trials(code):
@@ -123,6 +170,9 @@ def figures(work, vdd):
     out = [("tone_mhz", TONE_HZ / 1e6), ("code", code), ("nearest_code", nearest), ("code_error", code - nearest),
            ("search_time_us", elapsed * 1e6), ("fc_trimmed_mhz", fc[code] / 1e6),
            ("fc_over_inphase", fc[code] / search.inphase_frequency(freq, band))]
+    if pulse:
+        # the restarted search's trials overlap the wake, so only its outcome is read
+        return out
 
     # each trial's decision against its small-signal in-phase frequency, and the balance
     # that the edges measured during its votes give at the tone's amplitude
@@ -148,14 +198,33 @@ def figures(work, vdd):
     return out
 
 
-def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    tone_vpp = float(os.environ.get("SIGNOFF_TONE_VPP", TONE_VPP))
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="trimsearch.py")
+    parser.add_argument("--tone-vpp", type=float, required=True, help="reference tone, V peak to peak differential")
+    parser.add_argument("--pd-pulse", type=float, nargs=2, metavar=("START_US", "WIDTH_US"),
+                        help="pulse pd high over this stretch of the search")
+    parser.add_argument("--method", choices=("trap", "gear"), default="trap",
+                        help="integration of the search transient")
+    args = parser.parse_args(argv)
+    if not 0 < args.tone_vpp < 1:
+        parser.error(f"--tone-vpp {args.tone_vpp} is not a tone amplitude in V")
+    pulse = None
+    if args.pd_pulse:
+        start, width = args.pd_pulse
+        if not (start > T_RELEASE * 1e6 and width > 0):
+            parser.error("--pd-pulse must start after the reset's release and last a while")
+        pulse = (start * 1e-6, (start + width) * 1e-6)
+    return args.tone_vpp, pulse, args.method
+
+
+def main(argv=None):
+    tone_vpp, pulse, method = arguments(argv)
+    work = Path(setting("SIGNOFF_DIR"))
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+    vdd = float(setting("SIGNOFF_VDD"))
     compile_logic(work)
-    simulate(work, header, netlist, tone_vpp, vdd)
-    for name, value in figures(work, vdd):
+    simulate(work, header, netlist, tone_vpp, vdd, pulse, method)
+    for name, value in figures(work, vdd, pulse):
         print(f"{name} = {value:.6g}")
 
 

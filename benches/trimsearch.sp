@@ -12,7 +12,10 @@ vsourcen sourcen vcm dc 0 ac 0.5 180 sin(0 {-tone_vpp/4} {tone_hz})
 rsourcep sourcep inp 2k
 rsourcen sourcen inn 2k
 
-xdut inp inn outp outn vcm trim2 trim1 trim0 th slicer_en ref_clk lead vdd 0 heir_biquad
+* the chip's power-down driver; low through the search unless a pulse is asked for
+vpd pdrive 0 pwl(0 0 {pd_start} 0 {pd_start + 2n} {vdd} {pd_stop} {vdd} {pd_stop + 2n} 0)
+rpd pdrive pd 1k
+xdut inp inn outp outn vcm trim2 trim1 trim0 th slicer_en pd ref_clk lead vdd 0 heir_biquad
 xload outp outn load 0 adc_load
 
 * the logic's inputs: about two gate loads on each sensed net
@@ -31,9 +34,9 @@ rpin1 pin1 0 1k
 rpin0 pin0 0 1k
 
 * logic in the loop, its bridges' delays set to a gate's
-asense [ref_clk rst_n search_en pin2 pin1 pin0 lead] [dclk drst_n dsearch_en dpin2 dpin1 dpin0 dlead] sense
+asense [pd ref_clk rst_n search_en pin2 pin1 pin0 lead] [dpd dclk drst_n dsearch_en dpin2 dpin1 dpin0 dlead] sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-asearch [dclk drst_n dsearch_en dpin2 dpin1 dpin0 dlead] [dtrim2 dtrim1 dtrim0 dhalf dslicer_en ddone] search
+asearch [dpd dclk drst_n dsearch_en dpin2 dpin1 dpin0 dlead] [dtrim2 dtrim1 dtrim0 dhalf dslicer_en ddone] search
 .model search d_cosim simulation="ivlng" sim_args=["heir_trim_search"]
 adrive [dtrim2 dtrim1 dtrim0 dhalf dslicer_en ddone] [drive2 drive1 drive0 driveh drive_en done] drive
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
@@ -61,7 +64,7 @@ rlow_en slicer_en 0 1g
 * truncation error, so the analog part keeps the default of every other bench
 set xtrtol=7
 save v(vdd) v(done) v(trim2) v(trim1) v(trim0) v(th) v(slicer_en) v(ref_clk) v(lead) v(xdut.xcore.node1_clk)
-tran 0.1n 7.2u 0 1n
+tran 0.1n 6.9u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata search.txt v(vdd) v(done) v(trim2) v(trim1) v(trim0) v(th) v(slicer_en) v(ref_clk) v(lead) v(xdut.xcore.node1_clk)

@@ -1,4 +1,4 @@
-.subckt heir_bias vdd vss vbp vbn
+.subckt heir_bias vdd vss vbp vbn pd
 
 * narrow device, four units; each gm cell input device copies one unit, so four
 * units halve the pair's mismatch against one
@@ -128,6 +128,21 @@ xn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 
 * injector is off, so the only standing current is that of xsu_load.
 xsu_load sense vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_sense sense vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsu_inject vbp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu_inject vbp sense inject vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down (pd high is off). The injector's source opens, so that with sense resting
+* at vdd it cannot fight the vbp pull-up; twice the injector's width so that it costs
+* the start-up little. vbp goes to vdd and vgn and vbn to vss, which stops the core,
+* every mirror and every tail. Narrow switches, since each only holds a node that
+* nothing drives once the core is off, at 0.35 um because the kit's pfet at 0.15 um
+* leaks about 50 na when off at fast pmos and 105 c, and 2 pa at 0.35 um.
+xsu_switch inject pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd_vbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpd_vgn vgn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd_vbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pd inverter
+xpd_invn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd_invp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .ends heir_bias

@@ -1,4 +1,4 @@
-.subckt heir_cmfb outp outn vcm vcmfb vbn vdd vss
+.subckt heir_cmfb outp outn vcm vcmfb vbn pd vdd vss
 
 * common-mode sense, 2 mohm a side keeps the node conductance low. The two mim
 * shunts together are about four times the error pair's gate capacitance, so the
@@ -49,6 +49,15 @@ xmirror7 vcmfb foldgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 xout1 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xout2 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xout3 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* power-down (pd high is off): pbias and vcmfb go to vdd, so the folded branches and
+* the gm cells' controlled loads stop at once, rather than as vbn falls (pbias's diode
+* would otherwise discharge its gates for microseconds). 0.35 um long against the
+* leakage of the kit's shortest pfet.
+xpd_pbias pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpd_vcmfb vcmfb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpd_invn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd_invp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 
 .ends heir_cmfb

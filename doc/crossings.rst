@@ -3,7 +3,8 @@ Crossings
 =========
 
 The specification's ranges allow more combinations than the five locked corners. The short
-benches of each block (ac, tone, cmfb, noise and startup) and the model bench are run outside CI at every
+benches of each block (ac, tone, cmfb, noise and startup), the model bench, and the
+power-down and supply-rejection benches (pd and psrr, in a run of their own) are run outside CI at every
 crossing of process (tt, ss, ff, sf, fs), passives (typical, low, high), temperature (0 and
 105 C) and supply (1.62 and 1.98 V), 60 corners, by ``make crossings``. Two runs are
 recorded below. The extracted run simulates heir_bias, heir_gm and heir_cmfb from the
@@ -86,12 +87,36 @@ From the extracted run of this revision, each with its crossing:
      - -2.0%
      - fs, high passives, 105 C, 1.62 V
      - within 10%
+   * - pd
+     - supply current in power-down, transistors and logic
+     - 1.233 uA
+     - ff, high passives, 105 C, 1.98 V
+     - at most 2 uA
+   * - pd
+     - wake time
+     - 2.52 us
+     - fs, high passives, 105 C, 1.62 V
+     - at most 5 us
+   * - psrr
+     - differential supply rejection, worst of 100 kHz, 1 and 10 MHz
+     - 70.5 dB
+     - sf, low passives, 0 C, 1.98 V
+     - at least 50 dB
+   * - psrr
+     - common-mode supply rejection at 1 MHz (printed)
+     - 4.96 dB
+     - sf, low passives, 105 C, 1.62 V
+     - no row
 
 Three crossings go beyond the five locked corners, none by enough to miss a row: the lowest
 fc at fs with high passives, 105 C and 1.62 V equals ss_rchigh_hot's within 0.0001 MHz; the
 least CMFB phase margin is 72.6 degrees at ff, low passives, 105 C and 1.98 V, against 75.8 at
 sf_rclow_cold; and the highest reference current is 38.1 uA at ss, low passives, 105 C and
-1.98 V, against 37.1 at fs_rclow_hot. The schematic record below is of the circuit of an
+1.98 V, against 37.1 at fs_rclow_hot. The power-down run adds two: the largest power-down current,
+1.233 uA at ff, high passives, 105 C and 1.98 V, against 1.227 uA at fs_rclow_hot, where the
+transistors' part is largest at fast NMOS and hot, and the longest wake, 2.52 us at fs, high
+passives, 105 C and 1.62 V, against 2.47 us at ss_rchigh_hot. The least differential supply
+rejection is sf_rclow_cold's own. The schematic record below is of the circuit of an
 earlier revision (before the slicers, the half unit and heir_gatecap) and was not run again.
 
 What was done
@@ -99,12 +124,15 @@ What was done
 
 The crossing runs of the previous revision put the lowest and highest fc at ss_rchigh_hot
 and sf_rclow_cold and the worst noise, passband gain and common-mode gain at fs_rclow_hot;
-these are now three of the five locked corners. In this revision the node-2 gate
-capacitance narrowed the fc spread over the crossings from 7.21 to 12.67 MHz to 7.58 to
+these are now three of the five locked corners. The extracted run was made again on the circuit with power-down, the cleared arbiter latch
+and the high-threshold logic pfets, and gave the same extremes as before to the printed
+figures. An earlier revision's node-2 gate capacitance narrowed the fc spread over the crossings from 7.21 to 12.67 MHz to 7.58 to
 11.95 MHz. The slicers and the trim search are not run at the crossings: the search needs a
-transient of minutes a corner, and the slicer bench takes 2.5 to 3 minutes a run. No block
+transient of minutes a corner. No block
 stopped working at any crossing.
 
 .. include:: crossings/extracted.rst
+
+.. include:: crossings/extracted-powerdown.rst
 
 .. include:: crossings/schematic.rst

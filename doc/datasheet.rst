@@ -66,6 +66,9 @@ Pins
    * - slicer_en
      - input
      - Turns the slicers' comparators on; driven by the search logic
+   * - pd
+     - input
+     - Power-down, high is off; static, from the chip
    * - ref_clk
      - output
      - The input slicer's output, the reference tone squared, clock of the search logic
@@ -96,6 +99,9 @@ The search logic heir_trim_search sits between the chip's pins and the filter:
    * - search_en
      - input
      - Static, 1 runs the search after reset, 0 passes trim_pins through
+   * - pd
+     - input
+     - Power-down, high is off, acting without a clock; shared with the filter's pd
    * - trim_pins[2:0]
      - input
      - Static trim pins of the chip
@@ -141,8 +147,9 @@ Electrical characteristics
 
 Every figure below comes from one ``signoff run`` of each configuration (signoff/heir_biquad.toml
 and signoff/heir_core.toml). In the filter's runs, heir_bias, heir_gm and heir_cmfb are the
-netlists that Magic extracts from their layouts (extracted core), while heir_cap and
-heir_vcm are simulated from their schematics, because they are not drawn. The corners are the
+netlists that Magic extracts from their layouts (extracted core), while heir_cap, heir_vcm,
+heir_slicer, heir_arbiter and heir_gatecap are simulated from their schematics, because they
+are not drawn yet. The corners are the
 five locked ones: tt, ss_rchigh_hot (ss, high passives, 105 C, 1.62 V, the lowest corner
 frequency), sf_rclow_cold (sf, low passives, 0 C, 1.98 V, the highest), ff_rchigh_cold (ff,
 high passives, 0 C, 1.62 V, linearity) and fs_rclow_hot (fs, low passives, 105 C, 1.62 V,
@@ -201,8 +208,8 @@ The sequence is:
 3. Bits 2, 1 and 0 are tried in turn. Each trial sets its bit, waits TRIAL_WAIT cycles and
    takes a majority of SAMPLES readings of lead, each taken half a reference period after
    the edges. lead = 1 clears the bit.
-4. done rises, the code is applied with the half unit out, and the comparators turn off,
-   which stops the clock.
+4. One reference cycle after the last trial's decision, done rises, the code is applied
+   with the half unit out, and the comparators turn off, which stops the clock.
 
 With the half unit in, trial code c sits at the capacitance midpoint between codes c - 1
 and c, so the search returns the code nearest in capacitance to the one whose balance lies at
@@ -220,8 +227,10 @@ code stays at 100 and done low.
      - 6 reference cycles
    * - SAMPLES
      - 7
+   * - WAKE_WAIT
+     - 30 reference cycles, 3.0 us, before a search that pd restarted
    * - Whole search
-     - 47 reference cycles, 4.7 us, from the first reference edge after rst_n rises
+     - 48 reference cycles, 4.8 us, from the first reference edge after rst_n rises
 
 The tone's frequency is placed at the middle of the spread of the corner frequency against
 the balance frequency. The trimsearch bench measures each trial's edge skew during its votes
@@ -239,65 +248,35 @@ The table gives the search at each corner from ``signoff run signoff/heir_biquad
 .. figure:: datasheet_search.png
 
    One search at tt: the trim code, the half unit and done, and both slicer outputs over
-   the last trial's votes.
+   the last trial's votes. The figure comes from the trimsearch_gear bench, whose gear
+   integration shows the edges without the trapezoidal rule's ripple; the CI runs use the
+   trapezoidal rule and find the same code (doc/failures.rst).
 
 The slicers' preamplifiers stay biased when the comparators are off, so node 1's
 capacitance barely changes between the search and normal use. The slicer bench drives one
-heir_slicer through 2 kOhm a side from the real bias core, loaded by an arbiter input, at
-10 MHz and 100 mV peak, and sweeps a slow ramp up and down for the trip points. The figures
-below are from ``signoff sim signoff/heir_biquad.toml slicer`` at the five corners
-(schematic, run outside CI, since no row of the filter's configuration holds them).
+heir_slicer through 2 kOhm a side from the real bias core, loaded by an arbiter input. It
+takes the delay from a 0.3 us run of the 200 mVpp tone at 10 MHz, the trip points from a
+slow ramp up and down, and the input capacitance a side from ac runs at 10 MHz with the
+comparator on and off, against node 1's three capacitor cells at code 100 in the same deck.
+The rows slicer_hysteresis (15 to 40 mV), slicer_delay (at most 20 ns) and slicer_cin (at
+most 1% of C1) hold it at every corner, and slicer_hysteresis_mismatch over 16 samples at
+tt, in the same ``signoff run`` as the rest of this datasheet (schematic).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Delay (ns)
-     - Hysteresis (mV)
-     - Input capacitance on / off (fF)
-     - Current running / off (uA)
-     - Preamplifier (uA)
-   * - tt
-     - 9.5
-     - 25.1
-     - 196.0 / 196.6
-     - 27.7 / 0.0003
-     - 21.9
-   * - ss_rchigh_hot
-     - 11.7
-     - 28.7
-     - 186.9 / 190.9
-     - 26.3 / 0.003
-     - 22.2
-   * - sf_rclow_cold
-     - 8.3
-     - 24.6
-     - 201.1 / 201.2
-     - 33.4 / 0.0001
-     - 26.1
-   * - ff_rchigh_cold
-     - 10.7
-     - 23.8
-     - 195.3 / 197.1
-     - 20.6 / 0.0003
-     - 15.9
-   * - fs_rclow_hot
-     - 10.8
-     - 30.2
-     - 192.2 / 203.9
-     - 37.4 / 0.04
-     - 36.8
+.. include:: datasheet/slicer.rst
 
 The delay runs from the input's zero crossing to the output's rising edge. Both slicers see
 the same signal at balance, so their delays cancel and only their mismatch counts. The
-current excludes the preamplifier, which is counted in the filter's power. Over 16 mismatch
-samples at tt the input-referred offset has a standard deviation of 0.84 mV (worst 1.42 mV),
-against the 0.5 mV that would leave the detector's whole budget to the other terms. The
-input pair is 36 um2 a side, about 196 fF, and 0.5 mV needs about 90 um2 and 450 fF, more
-than node 1 has MIM to give up. The trimmed spread over mismatch is held by the
-trim_search_mismatch row.
+current excludes the preamplifier, which is counted in the filter's power. The offset is
+above the 0.5 mV that would leave the detector's whole budget to the other terms. The input
+pair is 36 um2 a side, about 196 fF, and 0.5 mV needs about 90 um2 and 450 fF, more than
+node 1 has MIM to give up. The trimmed spread over mismatch is held by the
+trim_search_mismatch row. The logic pfets of the slicers and the arbiter are the kit's
+high-threshold device, because the standard pfet at 0.15 um leaks about 50 nA when off at
+fast PMOS and 105 C, which power-down could not afford.
 
-The arbiter bench drives both inputs through real inverters from one ramp, with a swept time
+The arbiter's decision latch is cleared while slicer_en is low, so lead rests at vss
+whenever the search is idle and in every operating point (the lead_rest row holds it within
+0.1 V of vss at every corner). The arbiter bench drives both inputs through real inverters from one ramp, with a swept time
 difference, after a first cycle won by either side. The decision changes at 0 ps within the
 bench's 1 ps resolution at the five corners (``signoff sim signoff/heir_biquad.toml
 arbiter``, schematic, outside CI), and lead never moves when the mutual-exclusion element
@@ -342,6 +321,65 @@ every corner and mismatch sample.
    loads).
 
 Supply power at tt while filtering the 1 MHz, 200 mVpp tone is listed in the table above.
+
+Power-down
+==========
+
+pd high parks the filter while the droop monitor is idle. heir_bias pulls vbp to vdd and the
+core's gate node and vbn to vss, which stops the core, every mirror and every tail, and the
+start-up injector's source switch opens, so that the injector, whose gate rests at vdd, cannot
+fight the vbp pull-up. Each heir_cmfb pulls its pbias and vcmfb to vdd and heir_vcm its mirror
+node, so the folded branches and the controlled loads stop at once. NMOS switches in the two
+heir_gatecap cells and in heir_vcm hold outp, outn and vcm at vss. The search logic holds
+slicer_en low, so the slicers are off, and the arbiter's latch is cleared. Node 1 and the
+common-mode sense nodes float. The search logic stays powered and keeps its code, the half
+state and done.
+
+The power-down current is the mean supply current over the last 2 us of a 10 us stay that
+starts from the operating point with pd high (pd bench), plus the search logic's leakage.
+The logic's part is read by OpenSTA's power report from the routed netlist of the flow
+(flow/leakage.txt, written by ``make flow`` and held to the routed netlist by the flow bench's
+logic_leakage_drift row): 0.0003 uA at tt_025C_1v80 for the typical corner, and at every
+other corner the worse of ss_100C_1v60 (0.78 uA) and ff_100C_1v95 (1.22 uA), each carried
+from 100 to 105 C by the factor 1.465 from the kit's tt libraries at 25 and 100 C. That
+overstates the cold corners, whose logic leaks far less. The rows hold the total at 1 uA at
+tt and 2 uA at every corner, at 1.62 and 1.98 V.
+
+.. include:: datasheet/powerdown.rst
+
+When pd falls, the start-up brings the core up as it does from a supply ramp. The wake time
+runs from pd falling until the reference current (a mirror unit on vbp) is within 5% and the
+output common mode within 10 mV of their final values, and is held at 5 us at every corner
+and supply and over 16 samples at tt. The outputs overshoot while node 2's loads come up
+ahead of its common-mode loop, and node 2's sense node recovering from 0 V sets the worst
+case, at ss_rchigh_hot and 1.62 V.
+
+pd reaches the search logic without a clock, since the clock stops with the slicers. pd
+never resets the code, the half state or done. With done high, pd leaves the code as it is
+and the search stays finished. With done low, pd resets the control flops, and when pd falls
+the logic waits WAKE_WAIT (30) reference cycles, longer than the worst wake time, then runs
+the search from the start, loading code 100 on a clock edge. A pd runt at the search's last
+edge therefore either leaves done low and restarts a search, or lets done rise with its
+finished code. The trimsearch_pd row runs a 0.5 us pd pulse inside the last trial at
+ss_rchigh_hot; the restarted search lands on the same code as the power-on search.
+
+Supply rejection
+================
+
+The psrr bench applies a 1 V ac signal to the supply source ahead of its 1 Ohm source
+impedance and reads the differential output and its common mode against the signal at the
+vdd pin. The psrr row holds the differential rejection at 100 kHz, 1 MHz and 10 MHz at 50 dB
+or more at every corner and over 16 samples at tt.
+
+.. include:: datasheet/psrr.rst
+
+The drawn cells' small asymmetries set the differential rejection at the corners, and
+mismatch sets it over the samples at tt. It is lowest at 10 MHz in every run: 70.5 dB at
+sf_rclow_cold and 64.3 dB over the samples, against the row's 50 dB. The common mode follows
+the supply far more: 18.8 dB of rejection at 1 MHz at tt, so about an eighth of a supply
+signal appears on the output common mode, and 6.7 dB at fs_rclow_hot, where the
+common-mode loop gain is lowest. A differential ADC input rejects it, and the ADC's own
+common-mode range must allow for it.
 
 Real-number model
 =================

@@ -2,8 +2,8 @@
 """Datasheet tables of a sign-off run: python3 doc/datasheet_tables.py RUN CORE_RUN OUTDIR
 
 RUN is the folder that `signoff run signoff/heir_biquad.toml` leaves and CORE_RUN the one of
-`signoff run signoff/heir_core.toml`. Writes characteristics.rst, trim.rst, model.rst, supply.rst, search.rst
-and core.rst.
+`signoff run signoff/heir_core.toml`. Writes characteristics.rst, trim.rst, model.rst, supply.rst, search.rst,
+powerdown.rst, psrr.rst, slicer.rst and core.rst.
 """
 
 import csv
@@ -22,6 +22,8 @@ CONFIGS = {"heir_biquad": ROOT / "signoff" / "heir_biquad.toml", "heir_core": RO
 CORNERS = ("tt", "ss_rchigh_hot", "sf_rclow_cold", "ff_rchigh_cold", "fs_rclow_hot")
 CODES = range(8)
 SUPPLIES = (1.62, 1.98)
+SAMPLES = 16
+PSRR_FIGURES = ("psrr_diff_db_100k", "psrr_diff_db_1m", "psrr_diff_db_10m", "psrr_cm_db_1m")
 DRAWN = ("heir_bias", "heir_gm", "heir_cmfb")
 NETLISTS = {
     "heir_biquad": "extracted core",
@@ -206,6 +208,72 @@ def search(run, figures):
     return table(header, lines)
 
 
+def post_figures(path, names):
+    figures = assignments(path)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def powerdown(run):
+    """Power-down current with its two parts, and the wake, at both supplies of every corner."""
+    lines = []
+    for corner in CORNERS:
+        for vdd in SUPPLIES:
+            path = run / "spec" / "pd" / f"{corner}_vdd_{vdd}" / "post.log"
+            figures = post_figures(path, ("pd_analog_ua", "pd_current_ua", "wake_us"))
+            logic = [name for name in figures if name.startswith("pd_logic_")]
+            if len(logic) != 1:
+                raise TableError(f"{path}: expected one pd_logic_ figure, found {len(logic)}")
+            library = logic[0][len("pd_logic_"):-len("_ua")]
+            lines.append([corner, f"{vdd:.2f}", number(figures["pd_analog_ua"]),
+                          f"{number(figures[logic[0]])} ({library})", number(figures["pd_current_ua"]),
+                          number(figures["wake_us"])])
+    header = ["Corner", "Supply (V)", "Transistors (uA)", "Logic (uA, library)", "Total (uA)", "Wake (us)"]
+    return table(header, lines)
+
+
+def psrr(run):
+    """Supply rejection at every corner, and its spread over the samples at tt."""
+    lines = []
+    for corner in CORNERS:
+        figures = post_figures(run / "spec" / "psrr" / corner / "post.log", PSRR_FIGURES)
+        lines.append([corner] + [number(figures[name]) for name in PSRR_FIGURES])
+    samples = [post_figures(run / "spec" / "psrr" / f"tt_sample_{k}" / "post.log", PSRR_FIGURES)
+               for k in range(1, SAMPLES + 1)]
+    lines.append([f"tt, {SAMPLES} samples"] + [spread([("", sample[name]) for sample in samples])
+                                               for name in PSRR_FIGURES])
+    header = ["Corner", "Differential, 100 kHz (dB)", "Differential, 1 MHz (dB)", "Differential, 10 MHz (dB)",
+              "Common mode, 1 MHz (dB)"]
+    return table(header, lines)
+
+
+SLICER_FIGURES = ("delay_ns", "hysteresis_mv", "cin_on_ff", "cin_off_ff", "cin_diff_pct", "current_on_ua",
+                  "current_off_ua", "preamp_ua")
+
+
+def slicer(run):
+    """The slicer at every corner, and its offset over the samples at tt."""
+    lines = []
+    for corner in CORNERS:
+        figures = post_figures(run / "spec" / "slicer" / corner / "post.log", SLICER_FIGURES)
+        lines.append([corner, number(figures["delay_ns"]), number(figures["hysteresis_mv"]),
+                      f"{number(figures['cin_on_ff'])} / {number(figures['cin_off_ff'])}",
+                      number(figures["cin_diff_pct"]),
+                      f"{number(figures['current_on_ua'])} / {number(figures['current_off_ua'])}",
+                      number(figures["preamp_ua"])])
+    offsets = [post_figures(run / "spec" / "slicer" / f"tt_sample_{k}" / "post.log", ("offset_mv",))["offset_mv"]
+               for k in range(1, SAMPLES + 1)]
+    mean = sum(offsets) / len(offsets)
+    sigma = (sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1)) ** 0.5
+    header = ["Corner", "Delay (ns)", "Hysteresis (mV)", "Input capacitance on / off (fF)",
+              "On/off difference (% of C1)", "Current running / off (uA)", "Preamplifier (uA)"]
+    text = table(header, lines)
+    return text + (f"\nInput offset over {SAMPLES} samples at tt: {number(min(offsets))} to "
+                   f"{number(max(offsets))} mV, standard deviation {number(sigma)} mV.\n")
+
+
 def core(run):
     path = run / "report.json"
     if not path.is_file():
@@ -235,6 +303,9 @@ def main(argv):
             "model.rst": model(figures),
             "supply.rst": supply(run),
             "search.rst": search(run, command_figures(run, "trimsearch")),
+            "powerdown.rst": powerdown(run),
+            "psrr.rst": psrr(run),
+            "slicer.rst": slicer(run),
             "core.rst": core(core_run),
         }
     except TableError as error:

@@ -284,9 +284,9 @@ extracted, the other cells from their schematics) unless the entry names another
        input pair is 36 um2 a side, about 196 fF, since node 1 has too little removable MIM
        for the 90 um2 that 0.5 mV needs; node 1's MIM was re-centred with it, and node 2's
        gate capacitance balances it (case 27's Q).
-     - slicer bench: sigma(Vos) 0.84 mV over 16 samples at tt (worst 1.42 mV), above the
-       0.5 mV aimed at. Input capacitance 187 to 204 fF, on and off within 12 fF.
-       trim_search_mismatch holds the result. Partly met.
+     - slicer bench of this revision: sigma(Vos) 0.98 mV over 16 samples at tt (-2.15 to
+       +1.60 mV), above the 0.5 mV aimed at. Input capacitance 191 to 204 fF, on and off
+       within 0.06% of C1 (slicer_cin). trim_search_mismatch holds the result. Partly met.
    * - 24
      - At ss_rchigh_hot code 110 gave 8.95 MHz, so a one-code miss left the window.
      - high
@@ -319,3 +319,120 @@ extracted, the other cells from their schematics) unless the entry names another
      - trimsearch bench: fc over the small-signal in-phase frequency at the code found 0.975
        to 1.006; fc over the measured balance 0.986 to 1.027 over the trials; tone at
        9.94 MHz. Met.
+
+
+Fifth set: power-down, the landed search read again, and the drawn-leaf plan
+----------------------------------------------------------------------------
+
+These cases come from a reading of the plan's section on power-down (28 to 31), from a run
+and reading of the landed search on a fresh clone (32 to 36), and from a reading of the
+power-down and drawn-leaf plans (37 to 41). Figures are from ``signoff run
+signoff/heir_biquad.toml`` on the circuit of this revision (heir_bias, heir_gm and heir_cmfb
+extracted, the other cells from their schematics) unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and state
+   * - 28
+     - With the injector and the start-up's load both switched off in power-down, a fault
+       that leaves either on raises no current, so the planted fault cannot fail its row.
+     - high
+     - One switch, in the injector's source; the load and sense device stay, so sense rests
+       at vdd. The planted fault ties that switch's gate to vdd in the schematic and the
+       layout script.
+     - injector_switch_held_on fails pd_current_tt. Met.
+   * - 29
+     - The logic stays powered in power-down and runs as RTL in the benches, drawing
+       nothing, while its cells leak several times the transistors' current.
+     - medium
+     - The logic's leakage is read from the routed netlist with OpenSTA at the kit's hot
+       libraries and added to the transistors' current; both parts are printed.
+     - pd bench (pd_analog_ua and pd_logic_*_ua) and the datasheet's power-down table. Met.
+   * - 30
+     - Right after pd rises, the CMFB bias diodes discharge their gates for microseconds, so
+       an early reading counts current that is still dying away.
+     - medium
+     - pbias, vcmfb and heir_vcm's mirror node are pulled to vdd in power-down, and the
+       current is the mean over the last 2 us of a 10 us stay.
+     - pd bench. Met.
+   * - 31
+     - pd during a search has no defined path into the logic, because the clock stops with
+       the slicers, and a trial finished before the bias settles picks a wrong code.
+     - high
+     - pd acts on the logic without a clock; an unfinished search returns to a wake wait of
+       WAKE_WAIT cycles and restarts, a finished code is held.
+     - trimsearch_pd (pulse inside the last trial at ss_rchigh_hot, same code 110 as at
+       power-on); the logic bench's pd cases and the reset test with pd. Met.
+   * - 32
+     - The arbiter's latch sits at its balance point in the operating point with the slicers
+       off, with 68 uA of crowbar current and a state that is not repeatable.
+     - medium
+     - The latch is cleared while slicer_en is low, so lead rests low.
+     - lead_rest row at every corner; the ac bench's supply current no longer carries the
+       crowbar. Met.
+   * - 33
+     - Code 111 at ss_rchigh_hot sits 0.7% inside the search window, and the trim's span is
+       larger than the untrimmed spread needs.
+     - medium
+     - Smaller trim units against a larger fixed part, placed when heir_cap is re-centred on
+       its extracted nodes.
+     - Not built here: it belongs with the drawn capacitor cells. Open.
+   * - 34
+     - The search bench falls back to the current folder and to 200 mVpp when its settings
+       are missing.
+     - low
+     - Every signoff setting is required, and the tone's amplitude is a required argument of
+       each search bench's command.
+     - tests/test_settings.py: each bench entry with each setting removed fails and names it.
+       Met.
+   * - 35
+     - The slicer and arbiter are never checked in CI.
+     - medium
+     - A slicer bench of about 10 s a run with rows at every corner; the arbiter's rows come
+       with its drawn cell.
+     - slicer_hysteresis, slicer_hysteresis_mismatch, slicer_delay and slicer_cin. Met for the
+       slicer; the arbiter's row is open with its drawn cell.
+   * - 36
+     - The slicer edges ring in the search transient under trapezoidal integration.
+     - low
+     - Gear at the CI step damps the arbiter's regeneration and gives wrong codes, and gear at
+       ngspice's own truncation tolerance costs 2.7 times as much, so CI keeps the
+       trapezoidal run and the figure comes from the gear bench (doc/failures.rst).
+     - trimsearch against trimsearch_gear at the five corners: same codes and fc, trial skews
+       within 0.3 ns. Met for the figure; CI's runs still ring.
+   * - 37
+     - The flow's fast library is cold, so the power-down row cannot see the logic's worst
+       leakage.
+     - high
+     - The logic's leakage is read at ss_100C_1v60 and ff_100C_1v95 and carried to 105 C by
+       the tt libraries' factor; the rows run at 1.62 and 1.98 V.
+     - pd_current and pd_current_tt. Met.
+   * - 38
+     - One drawn heir_cap cannot serve both nodes with their present trim ratio.
+     - high
+     - Two cells from one unit, or counts that set the ratio.
+     - Not built here: it belongs with the drawn capacitor cells. Open.
+   * - 39
+     - A wake wait inside START_WAIT would push the power-on search past the transient.
+     - medium
+     - A separate wake count, used only after pd; START_WAIT is unchanged.
+     - trim_search at every corner (search time 5.0 to 5.5 us) and trimsearch_pd. Met.
+   * - 40
+     - The added benches do not fit in 25 minutes as planned.
+     - medium
+     - One transient a corner for both power-down figures, a slicer bench of about 10 s a
+       run, CI measured after the power-down work.
+     - CI time in the README. Met.
+   * - 41
+     - pd at the search's last edge can leave done high over a partly reset code.
+     - medium
+     - pd never resets the code, the half state or done; done is its own flop, set one
+       cycle after the last decision, and START reloads 100 on a clock edge.
+     - logic bench: pd at -1, 0 and +1 ns of the last decision's edge and at seven offsets
+       about done's edge, 0 failures. Met.

@@ -312,3 +312,58 @@ gave the same code and search time within 0.4 ns, and trial skews of 2.14, -2.28
 0.07 ns against 2.33, -2.35 and -0.01 ns. Single edges in the coarse run scatter by up to
 0.9 ns, which the seven-reading vote averages; the mean skew of a trial differs by at most
 0.19 ns (0.7% of w0).
+
+The arbiter's latch at its balance point
+----------------------------------------
+
+With the slicers off both grants of heir_arbiter are high and its decision latch is in hold,
+and the operating point found the latch at its balance point: afirst = bfirst = 0.84 V and
+lead = 1.27 V at tt, with about 68 uA of crowbar current. The ac bench's operating point read
+627.7 uA against 560.0 uA once the latch was resolved, and which state the op found was not
+repeatable between two runs of one deck. The first power-down runs read the same latch as
+29 uA at 1.62 V and 125 uA at 1.98 V of "power-down" current at tt, since nothing else drew
+current. The latch is now cleared while slicer_en is low: a pfet on en pulls afirst high and
+an nfet on en opens its pull-down, with the same two devices on the other side held on so
+that both sides load alike. lead now rests at vss in every operating point (the lead_rest
+row), and the arbiter bench's skew is unchanged at 0 ps.
+
+Gear integration of the search
+------------------------------
+
+The search transient was first moved from trapezoidal to gear integration at its 1 ns
+largest step and ngspice's relaxed truncation tolerance (xtrtol = 7), to remove the ringing
+after every slicer edge. The search then went wrong at four corners: at tt the code was 001
+(7.40 MHz), at ff_rchigh_cold 010 (6.73 MHz) and at fs_rclow_hot 111 (13.92 MHz). lead
+changed from vote to vote while node 1's edge came a steady 2 ns after the tone's. With
+large steps gear damps the arbiter's regeneration as it damps the ringing, so the mutual
+exclusion and the latch resolve late or the wrong way. At tt, gear with a truncation
+tolerance of 3 still failed, while gear at ngspice's own tolerance of 1 and gear at a 0.5 ns
+step both decided every vote correctly, at 2.7 times the trapezoidal run's time. That would
+take the 55 search runs of CI well past 25 minutes. The CI runs therefore stay trapezoidal,
+which regenerates correctly at the 1 ns step, and the datasheet's search figure comes from
+the trimsearch_gear bench (gear at tolerance 1). At the five corners both give the same code
+and fc, with trial skews within 0.3 ns of each other.
+
+Leakage of the kit's shortest pfet in power-down
+------------------------------------------------
+
+The first power-down runs on the fixed latch gave 1.03 uA (1.62 V) and 1.63 uA (1.98 V) of
+transistor current at fs_rclow_hot, with 1.2 uA of logic leakage still to add. Off at
+0.15 um, the kit's pfet_01v8 leaks 48 nA at fs and 105 C (76 nA at ff), against 2 pA at
+0.35 um and 0.15 to 0.26 nA for pfet_01v8_hvt at 0.15 um. Its nfet at 0.15 um leaks a few
+picoamps. Every static gate that idles in power-down had one such pfet off: the bit
+inverters of the 18 capacitor cells, the arbiter, the slicers' logic and the pd inverters.
+Those pfets are now the kit's high-threshold device, which keeps 76% of the standard
+device's drive, and the power-down switches and inverters of heir_bias, heir_cmfb and
+heir_vcm are 0.35 um long. The transistors' part is now 9 nA at fs_rclow_hot and 1.98 V.
+
+A locked output common mode read as a wake
+------------------------------------------
+
+One power-down run after the 0.35 um change used a GDS of heir_cmfb built before its script
+was mended, in which the pd inverter's output was not wired to the two pull-ups. Their gates
+floated, vcmfb stayed at vdd, and after pd fell the outputs settled at 1.945 V with node 1
+at 0.64 V at tt and 1.98 V. The bench reported a wake time of 1.25 us, because it measured
+settling to the final value whatever that value was. The layout is mended (LVS matches), and
+the power-down bench now also fails a run whose woken output common mode ends more than
+100 mV from the vcm pin.

@@ -188,8 +188,8 @@ def logic(x, vdd):
     return (x > vdd / 2).astype(int)
 
 
-def load_search(spec):
-    base = folder(spec / "trimsearch" / SEARCH_CORNER)
+def load_search(spec, bench="trimsearch"):
+    base = folder(spec / bench / SEARCH_CORNER)
     path = base / "search.txt"
     names = ("time", "v(vdd)", "v(done)", "v(th)") + SEARCH_PINS + tuple(SEARCH_CLOCKS)
     wave = dict(zip(names, waves(path, dict.fromkeys(names, False))))
@@ -394,6 +394,8 @@ def main(argv=None):
                         "(default: from the folder name, 'signoff run NAME' or 'signoff sim NAME BENCH')")
     parser.add_argument("--bench-label", action="append", default=[], metavar="BENCH=TEXT",
                         help="another label for one bench's figure, where its folder came from another run")
+    parser.add_argument("--search", nargs=2, type=str, metavar=("RUN", "BENCH"),
+                        help="take the search figure from BENCH of another run folder")
     args = parser.parse_args(argv)
 
     try:
@@ -406,7 +408,10 @@ def main(argv=None):
         trim, trim_folder = load_trim(spec)
         noise, worst = load_noise(spec)
         startup = load_startup(spec)
-        search = load_search(spec)
+        if args.search:
+            search = load_search(folder(Path(args.search[0]).resolve() / "spec"), args.search[1])
+        else:
+            search = load_search(spec)
         folders = {
             "ac": [curve[6] for curve in response],
             "trim": [trim_folder],

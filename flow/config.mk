@@ -7,7 +7,10 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/heir_trim_search.sv
 export SDC_FILE = $(FLOW_DIR)/heir_trim_search.sdc
-export SYNTH_HDL_FRONTEND = slang
+
+# yosys reads the RTL itself, because slang takes no flop with both an asynchronous set
+# and reset (the state bit that pd sets and rst_n clears)
+export SYNTH_HDL_FRONTEND =
 
 # the kit's libraries nearest the slow and fast ends of 1.62 to 1.98 V and 0 to 105 C
 export CORNERS = slow fast

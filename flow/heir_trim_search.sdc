@@ -21,13 +21,14 @@ set_load 0.05 [all_outputs]
 set_input_delay -clock clk -max 5.0 [get_ports lead]
 set_input_delay -clock clk -min 0.0 [get_ports lead]
 
-# rst_n and the static pins
-set quiet_inputs [get_ports {rst_n search_en trim_pins[*]}]
+# rst_n, pd and the static pins
+set quiet_inputs [get_ports {rst_n pd search_en trim_pins[*]}]
 set_input_delay -clock clk 0.0 $quiet_inputs
 
 # rst_n is released while the clock is stopped and the static pins settle before it, so
-# they meet no edge of clk: their spread to the flops is bounded instead, and hold is not
-# checked
+# they meet no edge of clk. pd stops the clock itself and can land at any phase of it, and
+# the logic accepts either outcome of an edge that it meets. Their spread to the flops is
+# bounded instead, and hold is not checked.
 set_max_delay 20.0 -ignore_clock_latency -from $quiet_inputs -to [all_registers]
 set_false_path -hold -from $quiet_inputs
 

@@ -11,6 +11,9 @@ work_home=$project_dir/build/flow
 # abc hangs on a long TMPDIR
 export TMPDIR=/tmp
 
+# the flow's own make must not join the jobserver of a make that runs the benches
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 rm -rf "$work_home"
 mkdir -p "$work_home"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work_home"

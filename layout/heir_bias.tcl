@@ -29,6 +29,11 @@ set sense_w 2
 set sense_l 1
 set inject_w 1
 set inject_l 2
+set switch_w 2
+set switch_l 0.15
+set pd_nfet_w 0.42
+set pd_pfet_w 0.84
+set pd_l 0.35
 
 # spacing
 set ring_gap 1.2
@@ -118,6 +123,14 @@ proc gate_strip {x0 nf l first last y} {
     set half [expr {$l / 2.0 - 0.02}]
     rect m1 [expr {$x0 + [finger $first $nf $l] - $half}] [expr {$y - 0.115}] \
         [expr {$x0 + [finger $last $nf $l] + $half}] [expr {$y + 0.115}]
+}
+
+# single-finger gate pads widened to the minimum m1 area
+proc gate_pads {x y w cont} {
+    foreach sign {1 -1} {
+        centered $x [expr {$y + $sign * [pad $w $cont]}] 0.4 0.23
+        paint m1
+    }
 }
 
 # m1 from the end of a source or drain strip to the gate strip beyond it
@@ -492,14 +505,13 @@ rect m1 [expr {$x_sd + $sense_sd - 0.115}] [expr {$y_sd - $sense_w / 2.0}] \
     [expr {$x_sd + $sense_rx + 0.115}] [expr {$y_sd + $sense_w / 2.0}]
 rect m1 [expr {$x_sd + $sense_rx - 0.115}] [expr {$y_sd - 0.5}] [expr {$x_cas - $cas_rx + 0.115}] [expr {$y_sd + 0.5}]
 
-# start-up injector, drain on the cascode's vbp bus
+# start-up injector, drain on the cascode's vbp bus, source out to its switch
 set y_inj $y_vbp
 place [device nfet_01v8 w $inject_w l $inject_l nf 1 guard 1 viagl 100 viagr 100] $x_sense $y_inj
 stack $x_sense [expr {$y_inj + [pad $inject_w $polycont_n]}] 0.26 0.26
 via1 [expr {$x_sense + $inject_sd}] $y_inj 0.26 [expr {max(0.26, $inject_w - 0.4)}]
 rect m2 [expr {$x_sense + $inject_sd - 0.2}] [expr {$y_inj - $pair_bus / 4}] $x_cas [expr {$y_inj + $pair_bus / 4}]
-rect m1 [expr {$x_sense - $inject_rx - 0.115}] [expr {$y_inj - $inject_w / 2.0}] \
-    [expr {$x_sense - $inject_sd + 0.115}] [expr {$y_inj + $inject_w / 2.0}]
+via1 [expr {$x_sense - $inject_sd}] $y_inj 0.26 [expr {max(0.26, $inject_w - 0.4)}]
 rect m1 [expr {$x_sense + $inject_rx - 0.115}] [expr {$y_inj - 0.5}] [expr {$x_cas - $cas_rx + 0.115}] [expr {$y_inj + 0.5}]
 
 # level shift from vcg up to vgn, below the sense device
@@ -569,11 +581,126 @@ foreach y $m_gates {
 }
 stack $x_vbp_left [lindex $m_gates end] 0.26 0.26
 
+# power-down column left of the start-up: injector switch, pd inverter and the
+# vbp pull-up, with pfets sharing one well with the load's
+set pd_n_rx [ring_x 1 $pd_l]
+set switch_rx [ring_x 1 $switch_l]
+set pd_n_ry [ring_y $pd_nfet_w $polycont_n]
+set pd_p_ry [ring_y $pd_pfet_w $polycont_p]
+set switch_ry [ring_y $switch_w $polycont_n]
+set pd_sd [expr {$pd_l / 2.0 + 0.145}]
+set switch_sd [expr {$switch_l / 2.0 + 0.145}]
+set x_pd [expr {$x_sense - $inject_rx - $ring_gap / 2 - $switch_rx}]
+set y_switch $y_inj
+set y_invn [expr {$y_switch + $switch_ry + $ring_gap / 2 + $pd_n_ry}]
+set y_invp [expr {$y_invn + $pd_n_ry + $pd_p_ry + 1.0}]
+set y_pullup [expr {$y_invp + 2 * $pd_p_ry + $ring_gap / 2}]
+set y_pd_exit [expr {($y_invn + $pd_n_ry + $y_invp - $pd_p_ry) / 2}]
+set x_pd_trunk [expr {$x_sense - $inject_sd}]
+set x_pd_ring [expr {$x_pd - $pd_n_rx}]
+set x_switch_ring [expr {$x_pd - $switch_rx}]
+
+# sources on the left ring sides, drains on the right strips
+place [device nfet_01v8 w $switch_w l $switch_l nf 1 guard 1 viagl 100 viagr 100] $x_pd $y_switch
+place [device nfet_01v8 w $pd_nfet_w l $pd_l nf 1 guard 1 viagl 100] $x_pd $y_invn
+place [device pfet_01v8 w $pd_pfet_w l $pd_l nf 1 guard 1 viagl 100] $x_pd $y_invp
+place [device pfet_01v8 w $pd_pfet_w l $pd_l nf 1 guard 1 viagl 100] $x_pd $y_pullup
+gate_pads $x_pd $y_switch $switch_w $polycont_n
+gate_pads $x_pd $y_invn $pd_nfet_w $polycont_n
+gate_pads $x_pd $y_invp $pd_pfet_w $polycont_p
+gate_pads $x_pd $y_pullup $pd_pfet_w $polycont_p
+foreach y [list $y_switch $y_invn $y_invp $y_pullup] sd [list $switch_sd $pd_sd $pd_sd $pd_sd] \
+    x_ring [list $x_switch_ring $x_pd_ring $x_pd_ring $x_pd_ring] {
+    rect m1 [expr {$x_ring - 0.115}] [expr {$y - 0.115}] [expr {$x_pd - $sd + 0.115}] [expr {$y + 0.115}]
+}
+rect nwell [expr {$x_pd - $pd_n_rx - 0.265}] [expr {$y_invp - $pd_p_ry - 0.265}] \
+    [expr {$x_load - $load_rx - 0.3}] [expr {$y_pullup + $pd_p_ry + 0.265}]
+
+# vss from the injector's ring
+rect m1 [expr {$x_pd + $switch_rx - 0.115}] [expr {$y_switch - 0.9}] \
+    [expr {$x_sense - $inject_rx + 0.115}] [expr {$y_switch - 0.4}]
+rect m1 [expr {min($x_pd_ring, $x_switch_ring) - 0.115}] [expr {$y_switch + $switch_ry - 0.1}] \
+    [expr {max($x_pd_ring, $x_switch_ring) + 0.115}] [expr {$y_invn - $pd_n_ry + 0.1}]
+
+# vdd down the left edge from the well tie above the load
+rect m1 [expr {$x_pd_ring - 0.115}] [expr {$y_invp - $pd_p_ry + 0.1}] \
+    [expr {$x_pd_ring + 0.115}] [expr {$y_m - $m_ry + 0.115}]
+rect m1 [expr {$x_pd_ring - 0.115}] [expr {$y_c + $c_ry - 0.115}] \
+    [expr {$x_load - $load_rx + 0.1}] [expr {$y_m - $m_ry + 0.115}]
+
+# injector source through the switch
+via1 [expr {$x_pd + $switch_sd}] $y_switch 0.26 0.26
+rect m2 [expr {$x_pd + $switch_sd - 0.13}] [expr {$y_switch - 0.15}] \
+    [expr {$x_sense - $inject_sd + 0.13}] [expr {$y_switch + 0.15}]
+
+# inverter: pd on the gates, pdb up the drains to the vbp pull-up's gate
+set y_pullup_gate [expr {$y_pullup - [pad $pd_pfet_w $polycont_p]}]
+rect m1 [expr {$x_pd - 0.115}] [expr {$y_invn + [pad $pd_nfet_w $polycont_n]}] \
+    [expr {$x_pd + 0.115}] [expr {$y_invp - [pad $pd_pfet_w $polycont_p]}]
+foreach y [list $y_invn $y_invp] {
+    via1 [expr {$x_pd + $pd_sd}] $y 0.26 0.26
+}
+via1 $x_pd $y_pullup_gate 0.26 0.26
+rect m2 [expr {$x_pd + $pd_sd - 0.15}] $y_invn [expr {$x_pd + $pd_sd + 0.15}] $y_pullup_gate
+rect m2 [expr {$x_pd - 0.13}] [expr {$y_pullup_gate - 0.18}] [expr {$x_pd + $pd_sd + 0.15}] [expr {$y_pullup_gate + 0.18}]
+
+# injector switch gate on pdb
+set y_switch_gate [expr {$y_switch + [pad $switch_w $polycont_n]}]
+via1 $x_pd $y_switch_gate 0.26 0.26
+rect m2 [expr {$x_pd - 0.13}] [expr {$y_switch_gate - 0.13}] [expr {$x_pd + $pd_sd + 0.15}] $y_invn
+
+# vbp pull-up drain to the left vbp trunk
+via1 [expr {$x_pd + $pd_sd}] $y_pullup 0.26 0.26
+rect m2 [expr {$x_pd + $pd_sd - 0.13}] [expr {$y_pullup - 0.15}] [expr {$x_vbp_left + 0.4}] [expr {$y_pullup + 0.15}]
+tap $x_vbp_left $y_pullup
+
+# vgn and vbn pull-downs below the pair's corner and the vbn diode, on one vss bar
+# from the pair ring across the tops of their rings; the vgn drain sits under the
+# end of the lower vgn bus, the vbn drain clear of the diode's source strip
+set y_pulldown [expr {-$pair_ry - 2.0}]
+set x_vgn_pulldown [expr {$bus_x - 0.95}]
+set x_vbn_pulldown [expr {$x_xn + [strip 0 $diode_fingers $diode_l] + 1.14}]
+set y_pd_line [expr {$y_head - 1.4}]
+foreach x [list $x_vgn_pulldown $x_vbn_pulldown] {
+    place [device nfet_01v8 w $pd_nfet_w l $pd_l nf 1 guard 1 viagl 100] $x $y_pulldown
+    gate_pads $x $y_pulldown $pd_nfet_w $polycont_n
+    rect m1 [expr {$x - $pd_n_rx - 0.115}] [expr {$y_pulldown - 0.115}] \
+        [expr {$x - $pd_sd + 0.115}] [expr {$y_pulldown + 0.115}]
+    set y_gate [expr {$y_pulldown - [pad $pd_nfet_w $polycont_n]}]
+    rect m1 [expr {$x - 0.115}] $y_pd_line [expr {$x + 0.115}] $y_gate
+    stack $x $y_pd_line 0.26 0.26
+}
+set y_vss_bar [expr {$y_pulldown + $pd_n_ry}]
+rect m1 [expr {$x_vgn_pulldown - $pd_n_rx - 0.115}] [expr {$y_vss_bar - 0.115}] \
+    [expr {$x_vbn_pulldown - $pd_n_rx + 0.115}] [expr {$y_vss_bar + 0.115}]
+rect m1 [expr {$x_vgn_pulldown - $pd_n_rx - 0.115}] [expr {$y_vss_bar - 0.115}] \
+    [expr {$x_vgn_pulldown - $pd_n_rx + 0.115}] [expr {-$pair_ry + 0.1}]
+
+# vgn from the lower pair bus
+set x_vgn_drop [expr {$x_vgn_pulldown + $pd_sd}]
+via2 $x_vgn_drop [pair_bus_y $last vgn] [expr {$trunk_w - 0.1}] 0.4
+trunk $x_vgn_drop [pair_bus_y $last vgn] $y_pulldown
+stack $x_vgn_drop $y_pulldown 0.26 0.26
+
+# vbn from the diode's lower gate strip
+set x_vbn_rise [expr {$x_vbn_pulldown + $pd_n_rx + 0.5}]
+rect m1 [expr {$x_vbn_pulldown + $pd_sd - 0.115}] [expr {$y_pulldown - 0.115}] \
+    [expr {$x_vbn_rise + 0.115}] [expr {$y_pulldown + 0.115}]
+rect m1 [expr {$x_vbn_rise - 0.115}] [expr {$y_pulldown - 0.115}] \
+    [expr {$x_vbn_rise + 0.115}] [expr {-$diode_pad}]
+
+# pd from the inverter's gates down the left side and along under the array
+rect m1 [expr {$x_pd - 0.115}] [expr {$y_pd_exit - 0.125}] [expr {$x_pd_trunk + 0.13}] [expr {$y_pd_exit + 0.125}]
+stack $x_pd_trunk $y_pd_exit 0.26 0.26
+rect m3 [expr {$x_pd_trunk - 0.2}] [expr {$y_pd_line - 0.2}] [expr {$x_pd_trunk + 0.2}] [expr {$y_pd_exit + 0.2}]
+rect m3 [expr {$x_pd_trunk - 0.2}] [expr {$y_pd_line - 0.2}] [expr {$x_vbn_pulldown + 0.2}] [expr {$y_pd_line + 0.2}]
+
 # ports
 pin vdd m2 0 [mirror_bus_y 0 vdd] 1
 pin vss m3 $x_vss $y_c 2
 pin vbp m3 $x_vbp [expr {$y_c - $c_bus}] 3
 pin vbn m3 $x_vbn [expr {($y_c + $diode_bus) / 2}] 4
+pin pd m3 $x_pd_trunk $y_pd_line 5
 
 select top cell
 gds write build/gds/heir_bias.gds

@@ -38,6 +38,11 @@ set out_w 6
 set out_l 2
 set out_count 3
 
+# power-down switches and pd inverter
+set pd_nfet_w 0.42
+set pd_pfet_w 0.84
+set pd_l 0.35
+
 # spacing between devices, lanes and channel tracks
 set gap 2.2
 set lane 0.9
@@ -542,13 +547,90 @@ hwire m2 $edge_left $x_vcmfb_via $y_vcmfb 0.3
 vwire m2 $x_vcmfb_lane $y_vcmfb_bus $y_vcmfb 0.3
 pin vcmfb m2 [expr {$edge_left + 0.2}] $y_vcmfb 4
 
+# power-down column under the output diode: vcmfb and pbias pull-ups and the pd
+# inverter, with vdd brought down from the rail on m2
+set pd_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w $pd_pfet_w l $pd_l nf 1 guard 1 viagr 100]
+set pd_p_left [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w $pd_pfet_w l $pd_l nf 1 guard 1 viagl 100]
+set pd_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w $pd_nfet_w l $pd_l nf 1 guard 1 viagl 100]
+set gpd_p [mos_geom $pd_pfet_w $pd_l 1 1 1 1]
+set gpd_n [mos_geom $pd_nfet_w $pd_l 1 0 1 1]
+set pd_sd [expr {[geo $gpd_p pitch] / 2.0}]
+
+set x_pd [expr {$x_out - [geo $gout ring_x] + 1.65}]
+set x_pd_bias [expr {$x_fold_lane - 0.9 - [geo $gpd_p ring_x]}]
+set y_pd_vcmfb [expr {$y_out - [geo $gout ring_y] - 0.6 - [geo $gpd_p ring_y]}]
+set y_pd_invp [expr {$y_pd_vcmfb - 2 * [geo $gpd_p ring_y] - 0.6}]
+set y_pd_invn [expr {$y_pd_invp - [geo $gpd_p ring_y] - [geo $gpd_n ring_y] - 1.4}]
+set y_pd_bias $y_pbias
+set x_pd_vdd [expr {($x_pd + $x_pd_bias) / 2.0}]
+set x_pd_pin [expr {$x_vcmfb_lane + 0.85}]
+
+place $pd_p $x_pd $y_pd_vcmfb
+place $pd_p $x_pd $y_pd_invp
+place $pd_n $x_pd $y_pd_invn
+place $pd_p_left $x_pd_bias $y_pd_bias
+rect nwell [expr {$x_out - [geo $gout ring_x] - 0.265}] [expr {$y_pd_bias - [geo $gpd_p ring_y] - 0.265}] \
+    [expr {$x_pd_bias + [geo $gpd_p ring_x] + 0.265}] [expr {$y_out - [geo $gout ring_y]}]
+
+# single-finger gate pads widened to the minimum m1 area
+foreach {x y geom} [list $x_pd $y_pd_vcmfb $gpd_p $x_pd $y_pd_invp $gpd_p \
+    $x_pd $y_pd_invn $gpd_n $x_pd_bias $y_pd_bias $gpd_p] {
+    foreach side {top bot} {
+        hwire m1 [expr {$x - 0.2}] [expr {$x + 0.2}] [expr {$y + [geo $geom ${side}_pad]}] 0.23
+    }
+}
+
+# vdd on m2 from the rail to a spine between the columns, sources tied across
+via1 $x_pd_vdd $y_vdd
+vwire m2 $x_pd_vdd [expr {$y_pd_vcmfb - 0.5}] $y_vdd 0.3
+via1 $x_pd_vdd [expr {$y_pd_vcmfb - 0.5}]
+vwire m1 $x_pd_vdd [expr {$y_pd_bias - 0.5}] [expr {$y_pd_vcmfb + 0.5}] 0.3
+foreach y [list $y_pd_vcmfb $y_pd_invp] {
+    hwire m1 [expr {$x_pd + $pd_sd - 0.115}] $x_pd_vdd $y 0.23
+}
+hwire m1 $x_pd_vdd [expr {$x_pd_bias - $pd_sd + 0.115}] $y_pd_bias 0.23
+
+# inverter's vss from the left edge
+hwire m1 $left [expr {$x_pd - $pd_sd + 0.115}] $y_pd_invn 0.23
+
+# pd between the inverter's gates, out to the left edge on m3
+set y_pd_exit [expr {($y_pd_invn + [geo $gpd_n ring_y] + $y_pd_invp - [geo $gpd_p ring_y]) / 2.0}]
+vwire m1 $x_pd [expr {$y_pd_invn + [geo $gpd_n top_pad]}] [expr {$y_pd_invp + [geo $gpd_p bot_pad]}] 0.23
+hwire m1 $x_pd_pin $x_pd $y_pd_exit 0.25
+via1 $x_pd_pin $y_pd_exit
+via2 $x_pd_pin $y_pd_exit
+hwire m3 $edge_left [expr {$x_pd_pin + 0.2}] $y_pd_exit 0.4
+pin pd m3 [expr {$edge_left + 0.2}] $y_pd_exit 6
+
+# pdb up the gate column, across to the pbias pull-up
+set y_pdb_top [expr {$y_pd_vcmfb + [geo $gpd_p bot_pad]}]
+set y_pdb_bias [expr {$y_pd_bias + [geo $gpd_p bot_pad]}]
+via1 [expr {$x_pd + $pd_sd}] $y_pd_invn
+via1 [expr {$x_pd - $pd_sd}] $y_pd_invp
+via1 $x_pd $y_pdb_top
+via1 $x_pd_bias $y_pdb_bias
+vwire m2 $x_pd $y_pd_invn $y_pdb_top 0.3
+hwire m2 $x_pd [expr {$x_pd + $pd_sd}] $y_pd_invn 0.36
+hwire m2 $x_pd [expr {$x_pd - $pd_sd}] $y_pd_invp 0.36
+hwire m2 $x_pd $x_pd_bias $y_pdb_bias 0.3
+
+# vcmfb pull-up drain to the vcmfb lane
+via1 [expr {$x_pd - $pd_sd}] $y_pd_vcmfb
+hwire m2 $x_vcmfb_lane [expr {$x_pd - $pd_sd}] $y_pd_vcmfb 0.3
+
+# pbias pull-up drain on to the pmos gate strap
+hwire m1 [expr {$x_pd_bias + $pd_sd - 0.115}] [expr {[finger_x $gmain $x_main 0] - 0.5}] $y_pd_bias 0.23
+
 # channel tracks
 dict for {y xs} $tracks {
     hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.4
 }
 
-pin vdd m1 $x_out $y_vdd 6
-pin vss m1 [expr {$left + 0.6}] 0 7
+pin vdd m1 $x_out $y_vdd 7
+pin vss m1 [expr {$left + 0.6}] 0 8
 
 file mkdir build/gds
 gds write build/gds/heir_cmfb.gds

@@ -382,3 +382,50 @@ def trim_reach(fc_by_code, code, reference=4):
         if key not in fc_by_code or not fc_by_code[key] > 0:
             raise MeasureError(f"no positive value at trim code {key}")
     return fc_by_code[code] / fc_by_code[reference]
+
+
+def window_mean(time, x, t_start, t_stop):
+    """Time average of x over [t_start, t_stop], trapezoidal on the record's own points."""
+    time, x = _pair("time", time, "x", x, complex_ok=False)
+    if not t_start < t_stop:
+        raise MeasureError("averaging window is empty")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise MeasureError("averaging window lies outside the record")
+    inside = (time > t_start) & (time < t_stop)
+    points = np.concatenate(([t_start], time[inside], [t_stop]))
+    return float(np.trapezoid(np.interp(points, time, x), points) / (t_stop - t_start))
+
+
+def logic_leakage(table, process):
+    """The search logic's leakage in uA for a corner's process, and the name of its source.
+
+    The typical corner takes the typical library at 25 C. Every other corner takes the
+    worse of the slow and fast libraries at 100 C, carried to 105 C, which also covers the
+    cold corners.
+    """
+    def value(name):
+        if name not in table:
+            raise MeasureError(f"leakage table has no {name}")
+        number = table[name]
+        if not math.isfinite(number) or number <= 0:
+            raise MeasureError(f"leakage {name} = {number} is not a positive number")
+        return number
+
+    if process == "tt":
+        return value("leak_tt_ua"), "tt_025c"
+    slow, fast = value("leak_ss_ua"), value("leak_ff_ua")
+    return (slow, "ss_105c") if slow >= fast else (fast, "ff_105c")
+
+
+def rejection_db(freq, ripple, out, at):
+    """20 log10 |ripple / out| at the frequency at, interpolated in log frequency."""
+    freq, ripple = _pair("frequency", freq, "ripple", ripple)
+    out = _pair("frequency", freq, "out", out)[1]
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:.4g} Hz lies outside the sweep")
+    if np.any(np.abs(ripple) == 0) or np.any(np.abs(out) == 0):
+        raise MeasureError("a zero ripple or output leaves the rejection undefined")
+    rejection = 20 * np.log10(np.abs(ripple) / np.abs(out))
+    return float(np.interp(np.log10(at), np.log10(freq), rejection))

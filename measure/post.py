@@ -19,6 +19,22 @@ TRIM_CODES = range(8)
 SUPPLY_ENDS = (("v162", 1.62), ("v198", 1.98))
 STARTUP_SUPPLY = 1.62
 STARTUP_BAND = 0.05
+# power-down: pd falls at PD_RELEASE; the current is the mean over the stay's last 2 us, and
+# the wake ends when the reference current is within 5% and the output common mode within
+# 10 mV of their means over the record's last 0.5 us
+PD_RELEASE = 10e-6
+PD_WINDOW = (8e-6, 10e-6)
+PD_FINAL = 0.5e-6
+WAKE_IREF_BAND = 0.05
+WAKE_VCM_MV = 10.0
+# a running core carries 14 to 41 uA; below this it has not restarted
+WAKE_MIN_IREF_UA = 10.0
+# the common-mode loops hold the outputs within tens of mV of the vcm pin
+WAKE_MAX_CM_ERROR_V = 0.1
+PSRR_DIFF_HZ = (("100k", 1e5), ("1m", 1e6), ("10m", 1e7))
+PSRR_CM_HZ = 1e6
+ROOT = Path(__file__).resolve().parents[1]
+LEAKAGE = ROOT / "flow" / "leakage.txt"
 # the filter draws 300 to 700 uA; with the bias core off it draws a few uA
 MIN_SUPPLY_UA = 100.0
 
@@ -58,8 +74,13 @@ def _supply(folder):
 
 def post_ac(folder):
     supply = _supply(folder)
+    lead_path = folder / "lead.txt"
+    lead = read_assignments(lead_path)
+    if "lead_v" not in lead:
+        raise hm.MeasureError(f"{lead_path}: no lead_v")
     freq, h = _transfer(folder / "ac.txt")
-    return supply + [("fc_mhz", hm.corner_frequency(freq, h) / 1e6),
+    return supply + [("lead_v", lead["lead_v"]),
+                     ("fc_mhz", hm.corner_frequency(freq, h) / 1e6),
             ("q", hm.quality_factor(freq, h)),
             ("gain_db", hm.dc_gain_db(freq, h))]
 
@@ -169,6 +190,60 @@ def post_startup(folder):
             ("iref_from_on_pct", 100 * error)]
 
 
+def post_pd(folder, leakage_path=LEAKAGE, process=None):
+    process = process or os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise hm.MeasureError("SIGNOFF_PROCESS is not set")
+    path = folder / "pd.txt"
+    data = read_wrdata(path)
+    time, isupply, iref, vout_cm, vpd, vcm_pin = (
+        _vector(data, path, name) for name in ("time", "isupply", "iref", "vout_cm", "vpd", "vcm_pin"))
+    if time[-1] < PD_RELEASE + 2 * PD_FINAL:
+        raise hm.MeasureError(f"{path}: record ends at {time[-1]:.4g} s, too soon after the wake")
+
+    # the bench's own drive: pd high through the stay, low at the end
+    high = hm.window_mean(time, vpd, *PD_WINDOW)
+    if not (high > 1.5 and vpd[-1] < 0.05):
+        raise hm.MeasureError(f"pd sat at {high:.3g} V in the stay and {vpd[-1]:.3g} V at the end")
+
+    analog = hm.window_mean(time, isupply, *PD_WINDOW) * 1e6
+    logic, source = hm.logic_leakage(read_assignments(leakage_path), process)
+
+    end = (time[-1] - PD_FINAL, time[-1])
+    iref_final = hm.window_mean(time, iref, *end)
+    vcm_final = hm.window_mean(time, vout_cm, *end)
+    if iref_final * 1e6 < WAKE_MIN_IREF_UA:
+        raise hm.MeasureError(f"reference current {iref_final * 1e6:.4g} uA at the end: the core did not wake")
+    # a common-mode loop left at a rail settles too, so the final level is held to vcm
+    cm_error = vcm_final - hm.window_mean(time, vcm_pin, *end)
+    if abs(cm_error) > WAKE_MAX_CM_ERROR_V:
+        raise hm.MeasureError(f"output common mode {vcm_final:.4g} V ends {cm_error * 1e3:+.0f} mV from vcm: "
+                              "the common-mode loops did not wake")
+    wake_iref = hm.settle_time(time, iref, PD_RELEASE, WAKE_IREF_BAND, final=iref_final)
+    wake_vcm = hm.settle_time(time, vout_cm, PD_RELEASE, WAKE_VCM_MV / 1e3 / abs(vcm_final), final=vcm_final)
+    return [("pd_analog_ua", analog),
+            (f"pd_logic_{source}_ua", logic),
+            ("pd_current_ua", analog + logic),
+            ("wake_iref_us", wake_iref * 1e6),
+            ("wake_vcm_us", wake_vcm * 1e6),
+            ("wake_us", max(wake_iref, wake_vcm) * 1e6),
+            ("iref_final_ua", iref_final * 1e6),
+            ("vcm_final_v", vcm_final),
+            ("cm_error_mv", cm_error * 1e3)]
+
+
+def post_psrr(folder):
+    supply = _supply(folder)
+    path = folder / "psrr.txt"
+    data = read_wrdata(path)
+    freq = _vector(data, path, "frequency")
+    ripple, diff, cm = (_vector(data, path, name, complex_=True) for name in ("ripple", "diff", "cm"))
+    rejection = {tag: hm.rejection_db(freq, ripple, diff, at) for tag, at in PSRR_DIFF_HZ}
+    return (supply + [(f"psrr_diff_db_{tag}", rejection[tag]) for tag, _ in PSRR_DIFF_HZ]
+            + [("psrr_diff_db", min(rejection.values())),
+               ("psrr_cm_db_1m", hm.rejection_db(freq, ripple, cm, PSRR_CM_HZ))])
+
+
 KINDS = {
     "ac": post_ac,
     "drift": post_drift,
@@ -179,6 +254,8 @@ KINDS = {
     "loop": post_loop,
     "biasloop": post_biasloop,
     "startup": post_startup,
+    "pd": post_pd,
+    "psrr": post_psrr,
 }
 
 

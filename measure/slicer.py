@@ -109,42 +109,35 @@ def window_mean(time, values, t_start, t_stop):
     return float(np.trapezoid(np.interp(points, time, values), points) / (t_stop - t_start))
 
 
-def phasor(time, values, freq, t_start, cycles):
-    """Complex amplitude of values at freq over whole cycles from t_start.
+def differential_capacitance(source_p, pin_p, source_n, pin_n, resistance, freq):
+    """Capacitance a side at a pair of pins driven differentially through resistance.
 
-    The record need not be uniformly sampled; the Fourier integral is taken with the
-    trapezoidal rule on its own points.
-    """
-    time, (values,) = _record(time, values=values)
-    if not (math.isfinite(freq) and freq > 0):
-        raise MeasureError(f"frequency {freq} is not positive")
-    if not (float(cycles).is_integer() and cycles >= 1):
-        raise MeasureError(f"{cycles} is not a whole number of cycles")
-    t_stop = t_start + cycles / freq
-    _window(time, t_start, t_stop)
-    inside = (time > t_start) & (time < t_stop)
-    points = np.concatenate(([t_start], time[inside], [t_stop]))
-    if points.size < 16 * cycles:
-        raise MeasureError(f"{points.size} points are too few for {cycles} cycles")
-    samples = np.interp(points, time, values)
-    kernel = np.exp(-2j * np.pi * freq * points)
-    return complex(2 * np.trapezoid(samples * kernel, points) / (t_stop - t_start))
-
-
-def input_capacitance(time, source, pin, resistance, freq, t_start, cycles):
-    """Capacitance at pin driven from source through resistance, at freq, in farads.
-
-    The current is (source - pin) / resistance, and the capacitance is the imaginary part
-    of its ratio to the pin voltage over 2 pi freq.
+    Takes the complex amplitudes of an ac run. The differential current over the
+    differential pin voltage is the admittance a side, so a common-mode movement of the
+    source's reference drops out.
     """
     if not (math.isfinite(resistance) and resistance > 0):
         raise MeasureError(f"source resistance {resistance} is not positive")
-    time, (source, pin) = _record(time, source=source, pin=pin)
-    voltage = phasor(time, pin, freq, t_start, cycles)
-    current = phasor(time, (source - pin) / resistance, freq, t_start, cycles)
+    if not (math.isfinite(freq) and freq > 0):
+        raise MeasureError(f"frequency {freq} is not positive")
+    voltage = complex(pin_p) - complex(pin_n)
     if abs(voltage) == 0:
-        raise MeasureError("the pin carries no signal at the test frequency")
+        raise MeasureError("the pins carry no differential signal")
+    current = ((complex(source_p) - complex(pin_p)) - (complex(source_n) - complex(pin_n))) / resistance
     return float((current / voltage).imag / (2 * np.pi * freq))
+
+
+def source_capacitance(voltage, current, freq):
+    """Capacitance that a voltage source drives, from its ac voltage and ngspice's current.
+
+    ngspice counts a source's current positive from its + node through the source, so
+    the load's current is the negative of it.
+    """
+    if not (math.isfinite(freq) and freq > 0):
+        raise MeasureError(f"frequency {freq} is not positive")
+    if abs(complex(voltage)) == 0:
+        raise MeasureError("the source carries no signal")
+    return float((-complex(current) / complex(voltage)).imag / (2 * np.pi * freq))
 
 
 def switch_threshold(delays, decisions):
@@ -195,24 +188,22 @@ def _setup(path, names):
     return [values[name] for name in names]
 
 
-def _capacitance_run(path, resistance, freq, t_start, cycles):
-    time, sourcep, pinp, sourcen, pinn, vout, supply, islicer, ipreamp = _load(
-        path, ("sourcep", "pinp", "sourcen", "pinn", "vout", "supply", "islicer", "ipreamp"))
-    t_stop = t_start + cycles / freq
-    inside = (time >= t_start) & (time <= t_stop)
-    level = float(np.median(supply)) / 2
-    if np.any(vout[inside] > level):
-        raise MeasureError(f"{path}: the output left its low state during the capacitance run")
-    sides = [input_capacitance(time, source, pin, resistance, freq, t_start, cycles)
-             for source, pin in ((sourcep, pinp), (sourcen, pinn))]
-    current = window_mean(time, islicer - ipreamp, t_start, t_stop)
-    return float(np.mean(sides)), current, float(np.max(vout[inside]))
+def _phasor_values(values, path, name):
+    for part in ("re", "im"):
+        if f"{name}_{part}" not in values:
+            raise MeasureError(f"{path}: no {name}_{part}")
+    return complex(values[f"{name}_re"], values[f"{name}_im"])
+
+
+def _input_capacitance_run(values, path, state, resistance, freq):
+    phasors = [_phasor_values(values, path, f"{state}_{name}")
+               for name in ("sourcep", "inp", "sourcen", "inn")]
+    return differential_capacitance(*phasors, resistance, freq)
 
 
 def post_slicer(folder):
-    freq, t_start, cycles, cin_start, cin_cycles, resistance = _setup(
-        folder / "slicer_setup.txt", ("freq", "t_start", "cycles", "cin_start", "cin_cycles", "resistance"))
-    t_stop = t_start + cycles / freq
+    freq, resistance, t_start, t_stop = _setup(
+        folder / "slicer_setup.txt", ("freq", "resistance", "t_start", "t_stop"))
 
     time, vin, vout, supply, islicer, ipreamp = _load(
         folder / "slicer_tone.txt", ("vin", "vout", "supply", "islicer", "ipreamp"))
@@ -225,22 +216,35 @@ def post_slicer(folder):
     time, vin, vout, supply = _load(folder / "slicer_ramp.txt", ("vin", "vout", "supply"))
     up, down = trip_points(time, vin, vout, float(np.median(supply)) / 2)
 
-    cin_on, _, _ = _capacitance_run(folder / "slicer_cin_on.txt", resistance, freq, cin_start, cin_cycles)
-    cin_off, idle, out_off = _capacitance_run(folder / "slicer_cin_off.txt", resistance, freq,
-                                              cin_start, cin_cycles)
+    # both operating points must hold the output low, the enabled one by its nodeset
+    path = folder / "slicer_ac.txt"
+    values = read_assignments(path)
+    for name in ("out_on", "out_off", "current_off"):
+        if name not in values:
+            raise MeasureError(f"{path}: no {name}")
+    for name in ("out_on", "out_off"):
+        if not abs(values[name]) < 0.1 * level:
+            raise MeasureError(f"{path}: {name} = {values[name]:.4g} V; the output is not low "
+                               "in the operating point")
+    cin_on = _input_capacitance_run(values, path, "on", resistance, freq)
+    cin_off = _input_capacitance_run(values, path, "off", resistance, freq)
+    c1 = source_capacitance(_phasor_values(values, path, "c1_node1"),
+                            _phasor_values(values, path, "c1_current"), freq)
+    if not c1 > 0:
+        raise MeasureError(f"{path}: c1 of {c1:.4g} F is not positive")
     return [("delay_ns", rise.mean() * 1e9),
             ("delay_fall_ns", fall.mean() * 1e9),
-            ("delay_spread_ps", (rise.max() - rise.min()) * 1e12),
             ("hysteresis_mv", (up - down) * 1e3),
             ("offset_mv", (up + down) / 2 * 1e3),
             ("trip_up_mv", up * 1e3),
             ("trip_down_mv", down * 1e3),
             ("cin_on_ff", cin_on * 1e15),
             ("cin_off_ff", cin_off * 1e15),
+            ("c1_ff", c1 * 1e15),
+            ("cin_diff_pct", abs(cin_on - cin_off) / c1 * 100),
             ("current_on_ua", running * 1e6),
-            ("current_off_ua", idle * 1e6),
-            ("preamp_ua", preamp * 1e6),
-            ("out_off_v", out_off)]
+            ("current_off_ua", values["current_off"] * 1e6),
+            ("preamp_ua", preamp * 1e6)]
 
 
 def _first_after(time, values, level, rising, start, path, name):

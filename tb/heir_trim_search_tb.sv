@@ -24,6 +24,10 @@ module heir_trim_search_tb;
   int tones = 0;
   int worst_cycles = 0;
   real worst_edge_ns = 0.0;
+  int pd_runs = 0;
+  int pd_restarts = 0;
+  int pd_kept = 0;
+  int worst_wake_cycles = 0;
 
   // filter and tone
   real inp = IN_CM;
@@ -58,6 +62,7 @@ module heir_trim_search_tb;
   logic clk, node_edge, lead;
 
   logic rst_n;
+  logic pd = 1'b0;
   logic search_en = 1'b1;
   logic [2:0] trim_pins = 3'b000;
   logic slicer_en, done;
@@ -73,7 +78,7 @@ module heir_trim_search_tb;
   heir_arbiter_model arbiter (.node(node_edge), .reference(clk), .lead(lead));
 
   heir_trim_search dut (
-    .clk(clk), .rst_n(rst_n), .search_en(search_en), .trim_pins(trim_pins), .lead(lead),
+    .clk(clk), .rst_n(rst_n), .pd(pd), .search_en(search_en), .trim_pins(trim_pins), .lead(lead),
     .trim(trim), .half(half), .slicer_en(slicer_en), .done(done));
 
   // the model steps at whole STEP_NS, and half a step later its new sample goes to the
@@ -329,6 +334,175 @@ module heir_trim_search_tb;
                     finished, cycles, code[2:0], lowest[2:0], highest[2:0]));
   endtask
 
+  // pd during a search, then the search that it leaves behind; outcome is KEPT, RESTARTED
+  // or EITHER, the last for pd on the very edge that raises done
+  localparam int KEPT = 0;
+  localparam int RESTARTED = 1;
+  localparam int EITHER = 2;
+
+  function automatic int search_edges();
+    return dut.START_WAIT + 3 * (dut.TRIAL_WAIT + dut.SAMPLES) + 1;
+  endfunction
+
+  task automatic wait_edges(input int count, input string label);
+    int target;
+    target = edges + count;
+    fork
+      wait (edges >= target);
+      wait_cycles(count + 2 * MAX_CYCLES);
+    join_any
+    disable fork;
+    check(edges >= target, $sformatf("%s: %0d of %0d clock edges came", label, edges - target + count, count));
+  endtask
+
+  // pd rises offset_ns after the clock edge at_edge of the search, or with at_edge 0 that
+  // long after done; with rewake it falls, and rises again during the wake wait
+  // verilator lint_off ZERODLY
+  task automatic pd_during_search(input logic [2:0] centre, input int at_edge, input real offset_ns,
+                                  input bit rewake, input int outcome, input string where);
+    int lowest, highest, start_edges, cycles, changed_edge;
+    real period_ns, last_edge_ns, high_ns;
+    logic [2:0] held_trim, changed_trim;
+    logic held_half, changed_half;
+    string label;
+
+    set_tone(filter.w0_for(centre, 1'b0));
+    period_ns = 2.0e9 * PI / tone_rad;
+    label = $sformatf("pd %s, centre of code %03b", where, centre);
+    expected_codes(lowest, highest);
+    pd_runs++;
+
+    rst_n = 1'b0;
+    wait_cycles(1);
+    #17.3;
+    rst_n = 1'b1;
+
+    if (at_edge == 0) begin
+      fork
+        wait (done === 1'b1);
+        wait_cycles(2 * MAX_CYCLES);
+      join_any
+      disable fork;
+      #(offset_ns);
+    end else if (offset_ns < 0.0) begin
+      wait_edges(at_edge - 1, label);
+      last_edge_ns = $realtime;
+      #(last_edge_ns + period_ns + offset_ns - $realtime);
+    end else begin
+      wait_edges(at_edge, label);
+      #(offset_ns);
+    end
+    pd = 1'b1;
+
+    // pd falls at a different phase of the tone in every run
+    high_ns = 1000.0 + 0.37 * period_ns * pd_runs;
+    #0.5;
+    start_edges = edges;
+    #(high_ns - 0.5);
+    check(slicer_en === 1'b0 && edges == start_edges,
+          $sformatf("%s: slicer_en %b and %0d clock edges while pd is high", label, slicer_en,
+                    edges - start_edges));
+    pd = 1'b0;
+    if (rewake) begin
+      wait_edges(dut.WAKE_WAIT / 2, label);
+      #(0.3 * period_ns);
+      pd = 1'b1;
+      #(high_ns);
+      pd = 1'b0;
+    end
+
+    if (done === 1'b1) begin
+      pd_kept++;
+      check(outcome != RESTARTED, $sformatf("%s: done high after pd", label));
+      start_edges = edges;
+      wait_cycles(HOLD_CYCLES);
+      check(int'(trim) >= lowest && int'(trim) <= highest && half === 1'b0 && slicer_en === 1'b0
+            && edges == start_edges,
+            $sformatf("%s: kept code %03b, expected %03b to %03b, half %b, slicer_en %b, %0d clock edges",
+                      label, trim, lowest[2:0], highest[2:0], half, slicer_en, edges - start_edges));
+      return;
+    end
+
+    // restarted: the code and half hold through the wake wait, the search then reloads
+    // 100 and runs as from reset; a clock edge on pd's fall may be lost to the reset, so
+    // one more edge is allowed
+    pd_restarts++;
+    check(outcome != KEPT, $sformatf("%s: done low after pd", label));
+    held_trim = trim;
+    held_half = half;
+    start_edges = edges;
+    changed_edge = 0;
+    fork
+      while (done !== 1'b1) begin
+        @(posedge clk);
+        #1.0;
+        if (changed_edge == 0 && (trim !== held_trim || half !== held_half)) begin
+          changed_edge = edges - start_edges;
+          changed_trim = trim;
+          changed_half = half;
+        end
+      end
+      wait_cycles(2 * MAX_CYCLES + dut.WAKE_WAIT);
+    join_any
+    disable fork;
+    cycles = edges - start_edges - dut.WAKE_WAIT;
+    if (done !== 1'b1) begin
+      fail($sformatf("%s: done never rose after the wake (%0d cycles)", label, cycles));
+      return;
+    end
+    if (cycles > worst_wake_cycles)
+      worst_wake_cycles = cycles;
+    check(changed_edge > dut.WAKE_WAIT
+          && (changed_trim === 3'b100 && changed_half === 1'b0 || held_trim === 3'b100 && held_half === 1'b0),
+          $sformatf("%s: trim %03b, half %b held for %0d edges after pd, then trim %03b, half %b",
+                    label, held_trim, held_half, changed_edge - 1, changed_trim, changed_half));
+    check(cycles >= search_edges() && cycles <= search_edges() + 1 && cycles < MAX_CYCLES,
+          $sformatf("%s: done %0d cycles after the wake wait, a search takes %0d", label, cycles,
+                    search_edges()));
+    check(int'(trim) >= lowest && int'(trim) <= highest && half === 1'b0,
+          $sformatf("%s: code %03b after the restart, expected %03b to %03b, half %b", label, trim,
+                    lowest[2:0], highest[2:0], half));
+  endtask
+  // verilator lint_on ZERODLY
+
+  // pd in every state, and about the last two edges of the search: the one that writes the
+  // last code bit and the one that raises done
+  function automatic real edge_offset_ns(input int k);
+    case (k)
+      0: return -1.0;
+      1: return -0.5;
+      2: return -0.1;
+      3: return 0.0;
+      4: return 0.1;
+      5: return 0.5;
+      default: return 1.0;
+    endcase
+  endfunction
+
+  task automatic power_down();
+    int done_edge;
+    real offset_ns;
+    done_edge = search_edges();
+    pd_during_search(3'b010, 3, 37.0, 1'b0, RESTARTED, "in the start wait");
+    pd_during_search(3'b101, dut.START_WAIT + dut.TRIAL_WAIT + dut.SAMPLES + 2, 41.0, 1'b0, RESTARTED,
+                     "while a trial settles");
+    pd_during_search(3'b010, dut.START_WAIT + 2 * dut.TRIAL_WAIT + dut.SAMPLES + 3, 53.0, 1'b0,
+                     RESTARTED, "while lead is sampled");
+    pd_during_search(3'b101, 5, 29.0, 1'b1, RESTARTED, "in the start wait, then in the wake wait");
+    pd_during_search(3'b010, 0, 300.0, 1'b0, KEPT, "after done");
+    for (int k = 0; k < 7; k += 3) begin
+      offset_ns = edge_offset_ns(k);
+      pd_during_search(3'b101, done_edge - 1, offset_ns, 1'b0, RESTARTED,
+                       $sformatf("%.1f ns from the last code bit's edge", offset_ns));
+    end
+    for (int k = 0; k < 7; k++) begin
+      offset_ns = edge_offset_ns(k);
+      pd_during_search(k % 2 == 0 ? 3'b010 : 3'b101, done_edge, offset_ns, 1'b0,
+                       offset_ns < 0.0 ? RESTARTED : offset_ns > 0.0 ? KEPT : EITHER,
+                       $sformatf("%.1f ns from the edge that raises done", offset_ns));
+    end
+  endtask
+
   // static pins with search_en low, tone present
   task automatic pins_pass_through(input logic [2:0] pins);
     int start_edges;
@@ -390,6 +564,7 @@ module heir_trim_search_tb;
     sweep("reversed mismatch");
 
     reset_during_search();
+    power_down();
     pins_pass_through(3'b011);
     pins_pass_through(3'b110);
     no_tone();
@@ -401,6 +576,10 @@ module heir_trim_search_tb;
     $display("checks = %0d", checks);
     $display("cycles_to_done = %0d", worst_cycles);
     $display("worst_edge_error_ps = %.3f", 1.0e3 * worst_edge_ns);
+    $display("pd_runs = %0d", pd_runs);
+    $display("pd_restarts = %0d", pd_restarts);
+    $display("pd_kept = %0d", pd_kept);
+    $display("cycles_after_wake = %0d", worst_wake_cycles);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -77,3 +77,9 @@ def test_report_reads_a_command_bench(tmp_path, grid, monkeypatch):
     text = crossings.report(tmp_path, log, "extracted")
     assert "- model at x_tt_rctyp_cold_1v98: fc_error_pct = 3.5 misses row model_fc" in text
     assert text.count("misses row") == 1
+
+
+def test_report_names_its_benches_and_refuses_unknown_ones(tmp_path, capsys):
+    assert crossings.main(["crossings.py", "report", str(tmp_path), "log", "extracted", "nobench"]) == 2
+    with pytest.raises(SystemExit, match="no pd run"):
+        crossings.report(tmp_path, tmp_path / "log", "extracted", ("pd",))

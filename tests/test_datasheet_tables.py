@@ -58,6 +58,85 @@ def write_search(run, searches=SEARCHES):
             (folder / "post.log").write_text(f"supply_ua = 500\nfc_mhz = 9.6\nq = {q}\ngain_db = -0.08\n")
 
 
+def write_powerdown(run, logic_name="pd_logic_ff_105c_ua"):
+    for corner in tables.CORNERS:
+        for vdd in tables.SUPPLIES:
+            folder = run / "spec" / "pd" / f"{corner}_vdd_{vdd}"
+            folder.mkdir(parents=True)
+            logic = 0.0004 if corner == "tt" else 0.9
+            name = "pd_logic_tt_025c_ua" if corner == "tt" else logic_name
+            analog = 0.01 * vdd
+            (folder / "post.log").write_text(
+                f"pd_analog_ua = {analog}\n{name} = {logic}\npd_current_ua = {analog + logic}\n"
+                f"wake_iref_us = 0.9\nwake_vcm_us = 1.5\nwake_us = 1.5\n")
+
+
+def write_psrr(run):
+    for where in list(tables.CORNERS) + [f"tt_sample_{k}" for k in range(1, tables.SAMPLES + 1)]:
+        folder = run / "spec" / "psrr" / where
+        folder.mkdir(parents=True)
+        base = 150.0 if "sample" not in where else 60.0 + int(where.split("_")[-1])
+        (folder / "post.log").write_text(
+            f"psrr_diff_db_100k = {base + 20}\npsrr_diff_db_1m = {base + 10}\npsrr_diff_db_10m = {base}\n"
+            f"psrr_diff_db = {base}\npsrr_cm_db_1m = 19.7\n")
+
+
+def write_slicer(run):
+    for where in list(tables.CORNERS) + [f"tt_sample_{k}" for k in range(1, tables.SAMPLES + 1)]:
+        folder = run / "spec" / "slicer" / where
+        folder.mkdir(parents=True)
+        offset = 0.0 if "sample" not in where else (1.0 if int(where.split("_")[-1]) % 2 else -1.0)
+        (folder / "post.log").write_text(
+            "delay_ns = 9.5\nhysteresis_mv = 25.1\ncin_on_ff = 196.7\ncin_off_ff = 196.6\n"
+            f"cin_diff_pct = 0.01\ncurrent_on_ua = 27.3\ncurrent_off_ua = 0.0001\npreamp_ua = 21.9\n"
+            f"offset_mv = {offset}\n")
+
+
+def test_slicer_table(tmp_path):
+    write_slicer(tmp_path)
+    text = tables.slicer(tmp_path)
+    assert "   * - sf_rclow_cold\n     - 9.5\n     - 25.1\n     - 196.7 / 196.6\n     - 0.01\n" in text
+    # eight samples at +1 mV and eight at -1 mV
+    assert "-1 to 1 mV, standard deviation 1.033 mV" in text
+    (tmp_path / "spec" / "slicer" / "tt_sample_3" / "post.log").write_text("delay_ns = 9.5\n")
+    with pytest.raises(tables.TableError, match="tt_sample_3/post.log: no offset_mv"):
+        tables.slicer(tmp_path)
+
+
+def test_powerdown_table(tmp_path):
+    write_powerdown(tmp_path)
+    text = tables.powerdown(tmp_path)
+    assert text.count("   * - ") == 11
+    assert "   * - tt\n     - 1.62\n     - 0.0162\n     - 0.0004 (tt_025c)\n     - 0.0166\n     - 1.5\n" in text
+    assert "   * - fs_rclow_hot\n     - 1.98\n     - 0.0198\n     - 0.9 (ff_105c)\n     - 0.9198\n" in text
+
+
+def test_powerdown_table_refuses(tmp_path):
+    write_powerdown(tmp_path)
+    (tmp_path / "spec" / "pd" / "sf_rclow_cold_vdd_1.98" / "post.log").write_text("pd_analog_ua = 0.1\n")
+    with pytest.raises(tables.TableError, match="sf_rclow_cold_vdd_1.98/post.log: no pd_current_ua, wake_us"):
+        tables.powerdown(tmp_path)
+    (tmp_path / "spec" / "pd" / "sf_rclow_cold_vdd_1.98" / "post.log").unlink()
+    with pytest.raises(tables.TableError):
+        tables.powerdown(tmp_path)
+
+
+def test_powerdown_table_needs_one_logic_part(tmp_path):
+    write_powerdown(tmp_path, logic_name="pd_leakage_ua")
+    with pytest.raises(tables.TableError, match="expected one pd_logic_ figure, found 0"):
+        tables.powerdown(tmp_path)
+
+
+def test_psrr_table(tmp_path):
+    write_psrr(tmp_path)
+    text = tables.psrr(tmp_path)
+    assert "   * - ff_rchigh_cold\n     - 170\n     - 160\n     - 150\n     - 19.7\n" in text
+    assert "   * - tt, 16 samples\n     - 81 to 96\n     - 71 to 86\n     - 61 to 76\n     - 19.7\n" in text
+    (tmp_path / "spec" / "psrr" / "tt_sample_16" / "post.log").unlink()
+    with pytest.raises(tables.TableError, match="tt_sample_16/post.log"):
+        tables.psrr(tmp_path)
+
+
 def search_table(run):
     return tables.search(run, tables.command_figures(run, "trimsearch"))
 
@@ -176,6 +255,9 @@ def test_script_writes_every_table(tmp_path):
     run, core_run, out = tmp_path / "heir_biquad", tmp_path / "heir_core", tmp_path / "out"
     write_search(run)
     write_model(run)
+    write_powerdown(run)
+    write_psrr(run)
+    write_slicer(run)
     rows = {name: [("tt", 1.0)] for name in tables.config(tables.CONFIGS["heir_biquad"])}
     rows["supply_term"] = [(corner, 0.4) for corner in tables.CORNERS]
     rows["trim_search"] = [(corner, search[3]) for corner, search in SEARCHES.items()]
@@ -186,7 +268,8 @@ def test_script_writes_every_table(tmp_path):
 
     assert tables.main(["datasheet_tables.py", str(run), str(core_run), str(out)]) == 0
     assert sorted(path.name for path in out.iterdir()) == [
-        "characteristics.rst", "core.rst", "model.rst", "search.rst", "supply.rst", "trim.rst"]
+        "characteristics.rst", "core.rst", "model.rst", "powerdown.rst", "psrr.rst", "search.rst", "slicer.rst",
+        "supply.rst", "trim.rst"]
     text = (out / "search.rst").read_text()
     assert text.startswith(".. generated by doc/datasheet_tables.py")
     assert "   * - sf_rclow_cold\n     - 010\n     - 010\n     - 10.15\n" in text

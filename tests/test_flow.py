@@ -148,3 +148,32 @@ def test_failed_flow_fails_the_bench(tmp_path, monkeypatch):
 def test_bench_needs_the_flow(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     assert flow.main() == 1
+
+
+# leakage against the committed figures
+
+ONE_FLOP = CASES / "leakage_one_flop.v"
+
+
+def test_leakage_drift_from_committed_figures(tmp_path):
+    values = flow.leakage.measure(ONE_FLOP, tmp_path)
+    committed = tmp_path / "leakage.txt"
+    committed.write_text(flow.leakage.format_figures(dict(values, leak_ff_ua=values["leak_ff_ua"] * 1.25), "one.v"))
+    figures = flow.leakage_figures(ONE_FLOP, tmp_path, committed)
+    assert figures["leak_ss_ua"] == pytest.approx(values["leak_ss_ua"])
+    assert figures["leak_drift_pct"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_missing_or_garbled_committed_leakage_fails(tmp_path):
+    committed = tmp_path / "leakage.txt"
+    with pytest.raises(flow.ReportError):
+        flow.leakage_figures(ONE_FLOP, tmp_path, committed)
+    committed.write_text(flow.leakage.GENERATED + "\nleak_tt_ua = 0.0003\nleak_ss_ua = lots\n")
+    with pytest.raises(flow.leakage.LeakageError):
+        flow.leakage_figures(ONE_FLOP, tmp_path, committed)
+
+
+def test_committed_leakage_is_readable():
+    values = flow.leakage.read_figures(flow.leakage.OUTPUT.read_text(), "leakage.txt")
+    assert 0 < values["leak_tt_ua"] < values["leak_ss_ua"] < values["leak_ff_ua"]
+    assert values["leak_factor_105c"] > 1

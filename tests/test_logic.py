@@ -29,6 +29,10 @@ tones = 72
 checks = 3166
 cycles_to_done = 79
 worst_edge_error_ps = 0.679
+pd_runs = 15
+pd_restarts = 10
+pd_kept = 5
+cycles_after_wake = 49
 failures = 2
 heir_trim_search_tb.sv:405: $finish called at 842640983 (1ps)
 """
@@ -37,7 +41,7 @@ heir_trim_search_tb.sv:405: $finish called at 842640983 (1ps)
 def test_figures_are_read():
     figures = logic.parse_figures(BENCH_LOG, logic.BENCH_FIGURES, "log")
     assert figures == {"tones": 72, "checks": 3166, "cycles_to_done": 79, "worst_edge_error_ps": 0.679,
-                       "failures": 2}
+                       "pd_runs": 15, "pd_restarts": 10, "pd_kept": 5, "cycles_after_wake": 49, "failures": 2}
     assert isinstance(figures["failures"], int)
     lines = logic.report_lines(BENCH_LOG, "fail:", figures["failures"], "failures", "log")
     assert lines[1].endswith("3 clock edges")
@@ -50,6 +54,8 @@ def test_figures_are_read():
     (("failures = 2\n", "failures = 2.0\n"), "not a count"),
     (("failures = 2\n", "failures = \n"), "not a count"),
     (("tones = 72\n", "tones = 72\ntones = 72\n"), "twice"),
+    (("pd_kept = 5\n", ""), "no pd_kept"),
+    (("cycles_after_wake = 49\n", "cycles_after_wake = 49.5\n"), "not a count"),
     (("worst_edge_error_ps = 0.679\n", "worst_edge_error_ps = nan\n"), "not a value"),
 ])
 def test_garbled_figures_fail(change, message):
@@ -58,7 +64,8 @@ def test_garbled_figures_fail(change, message):
 
 
 def test_empty_run_has_no_counts():
-    with pytest.raises(logic.BenchError, match="no tones, checks, cycles_to_done, worst_edge_error_ps, failures"):
+    with pytest.raises(logic.BenchError, match="no tones, checks, cycles_to_done, worst_edge_error_ps, pd_runs, "
+                                               "pd_restarts, pd_kept, cycles_after_wake, failures"):
         logic.parse_figures("", logic.BENCH_FIGURES, "log")
 
 
@@ -71,6 +78,16 @@ def test_failure_lines_must_match_the_count():
     for text, count in ((unknown, 0), ("", 1), (unknown * 3, 2)):
         with pytest.raises(logic.BenchError, match="'unknown:' lines"):
             logic.report_lines(text, "unknown:", count, "unknown_outputs", "log", each=False)
+
+
+def test_every_pd_run_ends_one_way():
+    figures = logic.parse_figures(BENCH_LOG, logic.BENCH_FIGURES, "log")
+    logic.check_counts(figures, "log")
+    for name, value in (("pd_kept", 4), ("pd_restarts", 11), ("pd_runs", 0)):
+        with pytest.raises(logic.BenchError, match="pd runs|nothing was checked"):
+            logic.check_counts(dict(figures, **{name: value}), "log")
+    with pytest.raises(logic.BenchError, match="nothing was checked"):
+        logic.check_counts(dict(figures, pd_runs=0, pd_restarts=0, pd_kept=0), "log")
 
 
 def test_corners_come_from_the_limits(tmp_path):
@@ -117,7 +134,9 @@ def test_bench_on_known_parameters(tmp_path, monkeypatch, capsys):
     shutil.copy(IDEAL, params / "ideal.svh")
     status, output = run_bench(tmp_path, monkeypatch, capsys, params)
     assert status == 0, output.err
-    for line in ("corners = 1", "tones = 72", "failures = 0", "cycles_to_done = 47", "unknown_outputs = 0"):
+    # done rises an edge after the last code bit, 8 + 3 x (6 + 7) + 1 edges after release
+    for line in ("corners = 1", "tones = 72", "failures = 0", "cycles_to_done = 48", "pd_runs = 15", "pd_restarts = 10",
+                 "pd_kept = 5", "cycles_after_wake = 48", "unknown_outputs = 0"):
         assert line in output.out.splitlines()
 
 

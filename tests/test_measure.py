@@ -444,15 +444,22 @@ def test_trim_reach_and_rejects():
 
 def test_post_ac(tmp_path):
     write_bias(tmp_path, ["supply_ua = 400"])
+    (tmp_path / "lead.txt").write_text("lead_v = 2.5e-3\n")
     write_wrdata(tmp_path / "ac.txt", "frequency", FREQ, {"h": lowpass(FREQ, 9.5e6, 1 / math.sqrt(2))})
     figures = dict(post_ok("ac", tmp_path))
     assert figures["fc_mhz"] == pytest.approx(9.5, rel=1e-3)
     assert figures["q"] == pytest.approx(0.7071, rel=1e-3)
     assert figures["gain_db"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["lead_v"] == pytest.approx(2.5e-3)
+    (tmp_path / "lead.txt").write_text("lead = 2.5e-3\n")
+    post_fails("ac", tmp_path)
+    (tmp_path / "lead.txt").unlink()
+    post_fails("ac", tmp_path)
 
 
 def test_post_ac_fails(tmp_path):
     write_bias(tmp_path, ["supply_ua = 400"])
+    (tmp_path / "lead.txt").write_text("lead_v = 0\n")
     post_fails("ac", tmp_path)
     post_fails("ac", None)
     post_fails("nokind", tmp_path)
@@ -624,6 +631,7 @@ def test_check_supply():
 
 def test_post_ac_refuses_a_dead_core(tmp_path):
     write_wrdata(tmp_path / "ac.txt", "frequency", FREQ, {"h": lowpass(FREQ, 9.5e6, 1 / math.sqrt(2))})
+    (tmp_path / "lead.txt").write_text("lead_v = 0\n")
     write_bias(tmp_path, ["supply_ua = 2.5"])
     post_fails("ac", tmp_path)
     write_bias(tmp_path, ["supply_ua = garbled"])
@@ -632,3 +640,150 @@ def test_post_ac_refuses_a_dead_core(tmp_path):
     post_fails("ac", tmp_path)
     write_bias(tmp_path, ["supply_ua_t0 = 410", "supply_ua_t105 = 395"])
     assert dict(post_ok("ac", tmp_path))["supply_ua"] == pytest.approx(395)
+
+
+def test_window_mean():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    ramp = 2 * time
+    assert hm.window_mean(time, ramp, 1.0, 3.0) == pytest.approx(4.0)
+    assert hm.window_mean(time, ramp, 0.5, 1.5) == pytest.approx(2.0)
+    for start, stop in ((3.0, 1.0), (-1.0, 2.0), (1.0, 5.0)):
+        with pytest.raises(MeasureError):
+            hm.window_mean(time, ramp, start, stop)
+
+
+@pytest.mark.parametrize("slow, fast", [(0.6, 0.9), (0.9, 0.6)])
+def test_logic_leakage_takes_the_worse_hot_library(slow, fast):
+    table = {"leak_tt_ua": 0.0003, "leak_ss_ua": slow, "leak_ff_ua": fast}
+    assert hm.logic_leakage(table, "tt") == (pytest.approx(0.0003), "tt_025c")
+    value, source = hm.logic_leakage(table, "sf")
+    assert value == pytest.approx(0.9)
+    assert source == ("ff_105c" if fast > slow else "ss_105c")
+
+
+def test_logic_leakage_rejects():
+    for table in ({"leak_ss_ua": 0.6, "leak_ff_ua": 0.9}, {"leak_tt_ua": 0.1, "leak_ss_ua": 0.6},
+                  {"leak_tt_ua": 0.1, "leak_ss_ua": -0.6, "leak_ff_ua": 0.9},
+                  {"leak_tt_ua": 0.1, "leak_ss_ua": float("nan"), "leak_ff_ua": 0.9}):
+        with pytest.raises(MeasureError):
+            hm.logic_leakage(table, "tt" if "leak_tt_ua" not in table else "ss")
+
+
+def pd_record(iref_final=22e-6, wake_iref=1.0e-6, wake_vcm=1.5e-6, stay_ua=0.3, pd_low=0.0, cm_scale=1.0):
+    """pd high until 10 us; iref ramps to its final value by 10 us + wake_iref, the output
+    common mode overshoots by 50 mV and lands at 1.0 V by 10 us + wake_vcm."""
+    time = np.linspace(0, 18e-6, 1801)
+    supply = np.where(time < 10.05e-6, stay_ua * 1e-6, 560e-6)
+    supply = supply + np.where((time > 8e-6) & (time < 9e-6), 0.2e-6, 0)
+    iref = iref_final * np.clip((time - 10e-6) / wake_iref, 0, 1) / 0.95
+    iref = np.minimum(iref, iref_final)
+    vcm = np.interp(time, [0, 10e-6, 10e-6 + wake_vcm / 2, 10e-6 + wake_vcm, 18e-6], [0, 0, 1.06, 1.01, 1.0])
+    vpd = np.where(time < 10e-6, 1.8, pd_low)
+    pin = np.where(time < 10e-6, 0.0, 0.98)
+    return time, {"isupply": supply, "iref": iref, "vout_cm": vcm * cm_scale, "vpd": vpd, "vcm_pin": pin}
+
+
+def write_leakage(path, lines=("leak_tt_ua = 0.0004", "leak_ss_ua = 0.6", "leak_ff_ua = 0.8")):
+    path.write_text("# generated for a test\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+def test_post_pd_known_answer(tmp_path):
+    import post
+    time, vectors = pd_record()
+    write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
+    leakage = write_leakage(tmp_path / "leakage.txt")
+    figures = dict(post.post_pd(tmp_path, leakage, "tt"))
+    assert figures["pd_analog_ua"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["pd_logic_tt_025c_ua"] == pytest.approx(0.0004)
+    assert figures["pd_current_ua"] == pytest.approx(0.4004, abs=2e-3)
+    # 95% of the final value at 0.95 * 0.95 of the ramp
+    assert figures["wake_iref_us"] == pytest.approx(0.9025, abs=0.01)
+    assert figures["wake_vcm_us"] == pytest.approx(1.494, abs=0.01)
+    assert figures["wake_us"] == pytest.approx(1.494, abs=0.01)
+    assert figures["iref_final_ua"] == pytest.approx(22.0, rel=1e-3)
+    assert figures["cm_error_mv"] == pytest.approx(20.4, abs=0.5)
+    hot = dict(post.post_pd(tmp_path, leakage, "ss"))
+    assert hot["pd_logic_ff_105c_ua"] == pytest.approx(0.8)
+
+
+def test_post_pd_wake_order(tmp_path):
+    import post
+    time, vectors = pd_record(wake_iref=3.0e-6, wake_vcm=1.0e-6)
+    write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
+    figures = dict(post.post_pd(tmp_path, write_leakage(tmp_path / "leakage.txt"), "tt"))
+    assert figures["wake_us"] == pytest.approx(2.7075, abs=0.01)
+    assert figures["wake_iref_us"] > figures["wake_vcm_us"]
+
+
+def test_post_pd_rejects(tmp_path):
+    import post
+    leakage = write_leakage(tmp_path / "leakage.txt")
+    with pytest.raises(MeasureError):
+        post.post_pd(tmp_path, leakage, "tt")
+    time, vectors = pd_record()
+    write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
+    with pytest.raises(MeasureError):
+        post.post_pd(tmp_path, leakage, "")
+    # a dead core, pd never released, and outputs left far above or below vcm
+    for record in (pd_record(iref_final=2e-6), pd_record(pd_low=1.8), pd_record(cm_scale=1.9),
+                   pd_record(cm_scale=0.5)):
+        write_wrdata(tmp_path / "pd.txt", "time", record[0], record[1])
+        with pytest.raises(MeasureError):
+            post.post_pd(tmp_path, leakage, "tt")
+    time, vectors = pd_record()
+    del vectors["vout_cm"]
+    write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
+    with pytest.raises(MeasureError):
+        post.post_pd(tmp_path, leakage, "tt")
+    time, vectors = pd_record()
+    write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
+    with pytest.raises(MeasureError):
+        post.post_pd(tmp_path, tmp_path / "missing.txt", "tt")
+    with pytest.raises(MeasureError):
+        post.post_pd(tmp_path, write_leakage(tmp_path / "bad.txt", ["leak_tt_ua = garbled"]), "tt")
+
+
+def test_rejection_known_answer():
+    freq = np.logspace(4, 8, 41)
+    ripple = np.ones_like(freq) * (1 + 0j)
+    # a first-order rise of the output: 60 dB at 100 kHz, 40 dB at 10 MHz
+    out = 1e-3 * (1 + 1j * freq / 1e6)
+    assert hm.rejection_db(freq, ripple, out, 1e5) == pytest.approx(60 - 10 * math.log10(1.01), abs=0.01)
+    assert hm.rejection_db(freq, ripple, out, 1e7) == pytest.approx(60 - 10 * math.log10(101), abs=0.05)
+    assert hm.rejection_db(freq, 2 * ripple, out, 1e5) > hm.rejection_db(freq, ripple, out, 1e5)
+
+
+def test_rejection_rejects():
+    freq = np.logspace(4, 8, 41)
+    ripple = np.ones_like(freq) * (1 + 0j)
+    out = 1e-3 * ripple
+    for at in (1e3, 1e9):
+        with pytest.raises(MeasureError):
+            hm.rejection_db(freq, ripple, out, at)
+    with pytest.raises(MeasureError):
+        hm.rejection_db(freq[::-1], ripple, out, 1e6)
+    with pytest.raises(MeasureError):
+        hm.rejection_db(freq, ripple, 0 * out, 1e6)
+    with pytest.raises(MeasureError):
+        hm.rejection_db(freq, ripple, out[:-1], 1e6)
+
+
+@pytest.mark.parametrize("low, high", [(1e-4, 1e-3), (1e-3, 1e-4)])
+def test_post_psrr_worst_of_three(tmp_path, low, high):
+    write_bias(tmp_path, ["supply_ua = 560"])
+    freq = np.logspace(4, 8, 41)
+    ripple = np.ones_like(freq) * (1 + 0j)
+    # the differential output's gain steps from low below 3 MHz to high above it
+    diff = np.where(freq < 3e6, low, high) * (1 + 0j)
+    cm = 0.1 * ripple
+    write_wrdata(tmp_path / "psrr.txt", "frequency", freq, {"ripple": ripple, "diff": diff, "cm": cm})
+    figures = dict(post_ok("psrr", tmp_path))
+    assert figures["psrr_diff_db_100k"] == pytest.approx(-20 * math.log10(low), abs=0.01)
+    assert figures["psrr_diff_db_10m"] == pytest.approx(-20 * math.log10(high), abs=0.01)
+    assert figures["psrr_diff_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["psrr_cm_db_1m"] == pytest.approx(20.0, abs=0.01)
+    write_wrdata(tmp_path / "psrr.txt", "frequency", freq, {"ripple": ripple, "diff": diff})
+    post_fails("psrr", tmp_path)
+    (tmp_path / "psrr.txt").unlink()
+    post_fails("psrr", tmp_path)

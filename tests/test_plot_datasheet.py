@@ -1,3 +1,4 @@
+import shutil
 import importlib.util
 import math
 import subprocess
@@ -183,3 +184,18 @@ def test_bad_input_fails_without_output(run, tmp_path, damage, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_search_figure_from_another_run(run, tmp_path):
+    other = tmp_path / "gear"
+    (other / "spec" / "trimsearch_gear").mkdir(parents=True)
+    shutil.copytree(run / "spec" / "trimsearch" / plot_datasheet.SEARCH_CORNER,
+                    other / "spec" / "trimsearch_gear" / plot_datasheet.SEARCH_CORNER)
+    search = plot_datasheet.load_search(other / "spec", "trimsearch_gear")
+    assert search["found"] == 0b110
+    result = subprocess.run([sys.executable, str(SCRIPT), str(run), str(tmp_path / "out"),
+                             "--search", str(other), "trimsearch_gear"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run([sys.executable, str(SCRIPT), str(run), str(tmp_path / "out2"),
+                             "--search", str(other), "trimsearch"], capture_output=True, text=True)
+    assert result.returncode != 0 and not (tmp_path / "out2" / "datasheet_search.png").exists()

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -124,31 +125,48 @@ def test_trip_points_refuse_edges_on_the_wrong_side_of_the_peak():
 
 # capacitance and means
 
-def rc_record(capacitance, resistance=2e3, stop=2e-6, seed=1):
-    time = uneven_time(stop, 0.1e-9, seed)
-    omega = 2 * np.pi * FREQ
-    response = 1 / (1 + 1j * omega * resistance * capacitance)
-    source = 0.95 + 0.002 * np.sin(omega * time)
-    pin = 0.95 + 0.002 * np.abs(response) * np.sin(omega * time + np.angle(response))
-    return time, source, pin
+def pin_phasors(ground, cross, common=0.0, resistance=2e3, freq=FREQ):
+    """Pins with ground capacitance each and cross capacitance between them, driven from
+    +-0.5 about a reference that moves by common, each through resistance."""
+    omega = 2 * np.pi * freq
+    source_p, source_n = common + 0.5, common - 0.5
+    g, yg, yx = 1 / resistance, 1j * omega * ground, 1j * omega * cross
+    matrix = np.array([[g + yg + yx, -yx], [-yx, g + yg + yx]])
+    pin_p, pin_n = np.linalg.solve(matrix, [g * source_p, g * source_n])
+    return source_p, pin_p, source_n, pin_n
 
 
-@pytest.mark.parametrize("capacitance", [100e-15, 200e-15])
-def test_input_capacitance_of_an_rc(capacitance):
-    time, source, pin = rc_record(capacitance)
-    measured = sm.input_capacitance(time, source, pin, 2e3, FREQ, 1.5e-6, 5)
-    assert measured == pytest.approx(capacitance, rel=0.005)
+@pytest.mark.parametrize("ground, cross", [(200e-15, 0.0), (100e-15, 50e-15)])
+def test_differential_capacitance_counts_the_cross_capacitance_twice(ground, cross):
+    measured = sm.differential_capacitance(*pin_phasors(ground, cross), 2e3, FREQ)
+    assert measured == pytest.approx(ground + 2 * cross, rel=1e-6)
 
 
-def test_input_capacitance_sign_follows_the_current():
-    time, source, pin = rc_record(200e-15)
-    assert sm.input_capacitance(time, pin, source, 2e3, FREQ, 1.5e-6, 5) < 0
+def test_differential_capacitance_ignores_a_moving_reference():
+    phasors = pin_phasors(150e-15, 25e-15, common=0.02 - 0.015j)
+    assert sm.differential_capacitance(*phasors, 2e3, FREQ) == pytest.approx(200e-15, rel=1e-6)
 
 
-def test_phasor_refuses_a_window_past_the_record():
-    time, source, _ = rc_record(200e-15)
-    with pytest.raises(MeasureError, match="outside the record"):
-        sm.phasor(time, source, FREQ, 1.8e-6, 5)
+def test_differential_capacitance_sign_follows_the_current():
+    source_p, pin_p, source_n, pin_n = pin_phasors(200e-15, 0.0)
+    assert sm.differential_capacitance(pin_p, source_p, pin_n, source_n, 2e3, FREQ) < 0
+
+
+def test_differential_capacitance_refuses_a_dead_pair():
+    with pytest.raises(MeasureError, match="no differential signal"):
+        sm.differential_capacitance(0.5, 0.3, -0.5, 0.3, 2e3, FREQ)
+
+
+def test_source_capacitance_with_ngspice_sign():
+    voltage = 0.4 - 0.3j
+    current = -1j * 2 * np.pi * FREQ * 1e-12 * voltage
+    assert sm.source_capacitance(voltage, current, FREQ) == pytest.approx(1e-12, rel=1e-9)
+    assert sm.source_capacitance(voltage, -current, FREQ) == pytest.approx(-1e-12, rel=1e-9)
+
+
+def test_source_capacitance_refuses_a_dead_source():
+    with pytest.raises(MeasureError, match="no signal"):
+        sm.source_capacitance(0.0, 1e-6, FREQ)
 
 
 def test_window_mean_of_a_ramp():
@@ -194,24 +212,28 @@ def test_switch_threshold_refuses_a_reversed_sweep():
 
 # whole posts on written records
 
-def write_slicer_case(folder, cin_p=190e-15, cin_n=210e-15, up=0.013, down=-0.011):
+def write_slicer_case(folder, cin_on=200e-15, cin_off=195e-15, c1=1e-12, up=0.013, down=-0.011,
+                      out_on=0.0):
     (folder / "slicer_setup.txt").write_text(
-        "freq = 1e7\nt_start = 1e-6\ncycles = 10\ncin_start = 1.5e-6\ncin_cycles = 5\nresistance = 2000\n")
-    time = uneven_time(2e-6, 0.05e-9)
+        "freq = 1e7\nresistance = 2000\nt_start = 0.04e-6\nt_stop = 0.26e-6\n")
+    time = uneven_time(0.3e-6, 0.05e-9)
     vin = 0.1 * np.sin(2 * np.pi * FREQ * time)
     write_wrdata(folder / "slicer_tone.txt", time, {
         "vin": vin, "vout": square(time, 7e-9, 7.5e-9), "supply": np.full_like(time, VDD),
         "islicer": np.full_like(time, 40e-6), "ipreamp": np.full_like(time, 22e-6)})
     time, vin, vout = ramp(up, down)
     write_wrdata(folder / "slicer_ramp.txt", time, {"vin": vin, "vout": vout, "supply": np.full_like(time, VDD)})
-    for name, enabled in (("on", True), ("off", False)):
-        time, sourcep, pinp = rc_record(cin_p, seed=2)
-        _, sourcen, pinn = rc_record(cin_n, seed=2)
-        write_wrdata(folder / f"slicer_cin_{name}.txt", time, {
-            "sourcep": sourcep, "pinp": pinp, "sourcen": 1.9 - sourcen, "pinn": 1.9 - pinn,
-            "vout": np.zeros_like(time), "supply": np.full_like(time, VDD),
-            "islicer": np.full_like(time, 40e-6 if enabled else 22.001e-6),
-            "ipreamp": np.full_like(time, 22e-6)})
+    lines = [f"out_on = {out_on}", "out_off = 3e-9", "current_off = 1e-9"]
+    for state, capacitance in (("on", cin_on), ("off", cin_off)):
+        # the cross capacitance counts twice a side
+        phasors = pin_phasors(capacitance / 2, capacitance / 4, common=0.01 + 0.01j)
+        for name, value in zip(("sourcep", "inp", "sourcen", "inn"), phasors):
+            lines += [f"{state}_{name}_re = {complex(value).real:.9e}", f"{state}_{name}_im = {complex(value).imag:.9e}"]
+    voltage = 0.37 - 0.28j
+    current = -1j * 2 * np.pi * FREQ * c1 * voltage
+    lines += [f"c1_node1_re = {voltage.real}", f"c1_node1_im = {voltage.imag}",
+              f"c1_current_re = {current.real:.9e}", f"c1_current_im = {current.imag:.9e}"]
+    (folder / "slicer_ac.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_post_slicer_figures(tmp_path):
@@ -222,28 +244,31 @@ def test_post_slicer_figures(tmp_path):
     assert figures["delay_fall_ns"] == pytest.approx(7.5, abs=0.03)
     assert figures["hysteresis_mv"] == pytest.approx(24.0, abs=0.05)
     assert figures["offset_mv"] == pytest.approx(1.0, abs=0.05)
-    assert figures["cin_on_ff"] == pytest.approx(200.0, rel=0.005)
-    assert figures["cin_off_ff"] == pytest.approx(200.0, rel=0.005)
+    assert figures["cin_on_ff"] == pytest.approx(200.0, rel=1e-6)
+    assert figures["cin_off_ff"] == pytest.approx(195.0, rel=1e-6)
+    assert figures["c1_ff"] == pytest.approx(1000.0, rel=1e-6)
+    assert figures["cin_diff_pct"] == pytest.approx(0.5, rel=1e-5)
     assert figures["current_on_ua"] == pytest.approx(18.0, rel=1e-6)
-    assert figures["current_off_ua"] == pytest.approx(0.001, rel=1e-3)
+    assert figures["current_off_ua"] == pytest.approx(0.001, rel=1e-6)
     assert figures["preamp_ua"] == pytest.approx(22.0, rel=1e-6)
 
 
-def test_post_slicer_sides_in_both_orders(tmp_path):
+def test_post_slicer_capacitance_difference_in_both_orders(tmp_path):
     first, second = tmp_path / "first", tmp_path / "second"
     first.mkdir()
     second.mkdir()
-    write_slicer_case(first, cin_p=150e-15, cin_n=250e-15)
-    write_slicer_case(second, cin_p=250e-15, cin_n=150e-15)
-    assert run_post("slicer", first)[1]["cin_on_ff"] == pytest.approx(200.0, rel=0.005)
-    assert run_post("slicer", second)[1]["cin_on_ff"] == pytest.approx(200.0, rel=0.005)
+    write_slicer_case(first, cin_on=210e-15, cin_off=200e-15, c1=2e-12)
+    write_slicer_case(second, cin_on=200e-15, cin_off=210e-15, c1=2e-12)
+    assert run_post("slicer", first)[1]["cin_diff_pct"] == pytest.approx(0.5, rel=1e-5)
+    assert run_post("slicer", second)[1]["cin_diff_pct"] == pytest.approx(0.5, rel=1e-5)
 
 
-def test_post_slicer_refuses_a_missing_file(tmp_path):
+@pytest.mark.parametrize("name", ["slicer_tone.txt", "slicer_ramp.txt", "slicer_ac.txt", "slicer_setup.txt"])
+def test_post_slicer_refuses_a_missing_file(tmp_path, name):
     write_slicer_case(tmp_path)
-    (tmp_path / "slicer_ramp.txt").unlink()
+    (tmp_path / name).unlink()
     code, figures, stderr = run_post("slicer", tmp_path)
-    assert code != 0 and not figures and "slicer_ramp.txt" in stderr
+    assert code != 0 and not figures and name in stderr
 
 
 def test_post_slicer_refuses_a_garbled_file(tmp_path):
@@ -256,19 +281,36 @@ def test_post_slicer_refuses_a_garbled_file(tmp_path):
     assert code != 0 and not figures and "not a number" in stderr
 
 
-def test_post_slicer_refuses_a_toggling_capacitance_run(tmp_path):
+def test_post_slicer_refuses_a_garbled_ac_value(tmp_path):
     write_slicer_case(tmp_path)
-    path = tmp_path / "slicer_cin_on.txt"
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    column = names.index("vout")
-    row = len(lines) - 10
-    tokens = lines[row].split()
-    tokens[column] = f"{VDD:.12e}"
-    lines[row] = " ".join(tokens)
+    path = tmp_path / "slicer_ac.txt"
+    path.write_text(path.read_text().replace("off_inp_im = ", "off_inp_im = 0.1 "))
+    code, figures, stderr = run_post("slicer", tmp_path)
+    assert code != 0 and not figures and "not a number" in stderr
+
+
+def test_post_slicer_refuses_a_missing_imaginary_part(tmp_path):
+    write_slicer_case(tmp_path)
+    path = tmp_path / "slicer_ac.txt"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("c1_current_im")]
     path.write_text("\n".join(lines) + "\n")
-    code, _, stderr = run_post("slicer", tmp_path)
-    assert code != 0 and "low state" in stderr
+    code, figures, stderr = run_post("slicer", tmp_path)
+    assert code != 0 and not figures and "c1_current_im" in stderr
+
+
+def test_post_slicer_refuses_an_output_high_in_the_operating_point(tmp_path):
+    write_slicer_case(tmp_path, out_on=VDD)
+    code, figures, stderr = run_post("slicer", tmp_path)
+    assert code != 0 and not figures and "out_on" in stderr
+
+
+def test_bench_takes_node_1_capacitor_sizes_from_the_filter():
+    top = (ROOT / "cells" / "heir_biquad.sp").read_text()
+    bench = (ROOT / "benches" / "slicer.sp").read_text()
+    for name in ("node1_fixed_w", "node1_trim_w"):
+        in_top = re.search(rf"\b{name}=([0-9.]+)", top)
+        in_bench = re.search(rf"^\.param .*\b{name}=([0-9.]+)", bench, re.MULTILINE)
+        assert in_top and in_bench and in_top.group(1) == in_bench.group(1), name
 
 
 def pulses(time, rises, width=50e-9, ramp=20e-12):

@@ -1,6 +1,6 @@
 * heir_bias as an extractor might write it: renamed devices, upper case,
 * continuation lines, and source and drain swapped on some devices
-.SUBCKT heir_bias VDD VSS VBP VBN
+.SUBCKT heir_bias VDD VSS VBP VBN PD
 X0 VSS N7 N7 VSS sky130_fd_pr__nfet_01v8
 + w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 X1 N9 N7 VBP VSS sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58

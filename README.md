@@ -25,70 +25,81 @@ by a power-on search against a 9.94 MHz reference tone at the input.
 ## Results
 
 The figures come from `signoff run signoff/heir_biquad.toml`, as `.ci/run` runs it on a fresh
-clone (SIGNOFF PASS, 22 minutes for the whole of CI on 8 cores). The drawn core (heir_bias,
-heir_gm and heir_cmfb) is simulated from the netlists that Magic extracts from its layouts,
-and heir_cap, heir_vcm, heir_slicer, heir_arbiter and heir_gatecap from their schematics.
-The run covers the five locked corners, fc and noise at both 1.62 and 1.98 V, and 16
-fixed-seed mismatch samples where a row asks for them. The margin is taken at the worst
-figure.
+clone (SIGNOFF PASS; the whole of CI took 29 minutes on 8 cores in the fresh-clone run of
+commit 929398e, whose figures these are, above the 25 minutes aimed at). The drawn core (heir_bias, heir_gm and heir_cmfb)
+is simulated from the netlists that Magic extracts from its layouts, and heir_cap, heir_vcm,
+heir_slicer, heir_arbiter and heir_gatecap from their schematics. The run covers the five
+locked corners, the rows that ask for both supplies at 1.62 and 1.98 V, and 16 fixed-seed
+mismatch samples where a row asks for them. The margin is taken at the worst figure.
 
 | Row | Limit | Bench | tt | Worst, where | Margin |
 |---|---|---|---|---|---|
-| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.53 (1.62 V), 9.57 (1.98 V) MHz | 7.58 MHz, ss_rchigh_hot 1.62 V; 11.95 MHz, sf_rclow_cold 1.98 V | 8.3%, 8.1% |
-| Corner frequency over mismatch | 7 to 13 MHz | ac | 9.47 to 9.66 MHz | 7.54 MHz, ss_rchigh_hot; 12.05 MHz, sf_rclow_cold | 7.7%, 7.3% |
+| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.53 MHz (1.62 V) | 7.58 MHz, ss_rchigh_hot 1.62 V; 11.95 MHz, sf_rclow_cold 1.98 V | 8.3%, 8.1% |
+| Corner frequency over mismatch | 7 to 13 MHz | ac | from 9.37 MHz | 7.48 MHz, ss_rchigh_hot sample 4; 12.02 MHz, sf_rclow_cold sample 12 | 6.8%, 7.5% |
 | Drift, 0 to 105 C | at most 10% (stretch 5%) | drift | 6.77% | | 3.2 points |
 | Output noise, 1 kHz to 20 MHz | at most 200 uV (stretch 150) | noise | 161 uV | 189.0 uV, fs_rclow_hot 1.98 V | 5.5% |
 | HD3, 1 MHz, 200 mVpp | at most -40 dBc | tone | -49.1 dBc | -42.4 dBc, ff_rchigh_cold | 2.4 dB |
 | Gain at 1 MHz from power-up | within 0.5 dB (tt), 1 dB | tone | -0.09 dB | -0.25 dB, fs_rclow_hot | 0.41 dB, 0.75 dB |
 | Supply power, slicers off | at most 1.2 mW | tone | 1.01 mW | | 16% |
-| CMFB phase margin | at least 55 degrees | cmfb | 80.9 degrees | 75.8 degrees, sf_rclow_cold | 20.8 degrees |
+| CMFB phase margin | at least 55 degrees | cmfb | 81.6 degrees | 75.7 degrees, sf_rclow_cold | 20.7 degrees |
 | Bias core loop gain | below 1 | biasloop | 0.637 | 0.648, sf_rclow_cold; 0.639 over mismatch | 35% |
 | Bias settling after 1.62 V | at most 2 us | startup | 0 us | 0 us at every corner and sample | 2 us |
-| Trimmed corner frequency | 9 to 11 MHz | trimsearch | 10.54 MHz (code 101) | 9.48 MHz, fs_rclow_hot | 5.3% |
-| Trimmed corner frequency over mismatch | 9 to 11 MHz | trimsearch | 9.50 to 10.63 MHz | 9.50 MHz, ss_rchigh_hot; 10.89 MHz, ss_rchigh_hot sample 5 | 5.6%, 1.0% |
-| Logic bench failures | 0 | logic | 0 of 7380 checks | | |
-| Unknown outputs after reset | 0 | logic | 0 of 2632 checks | | |
-| Setup slack, slow and fast library | at least 0 ns | flow | | 19.21 ns slow, 19.66 ns fast | 19.2 ns |
-| Hold slack, slow and fast library | at least 0 ns | flow | | 0.88 ns slow, 0.20 ns fast | 0.20 ns |
+| Model corner frequency against the transistors | at most 3% | model | 0.11% | 0.13%, sf_rclow_cold | 2.9 points |
+| Trimmed corner frequency | 9 to 11 MHz | trimsearch | 10.54 MHz (code 101) | 9.48 MHz, fs_rclow_hot | 5.3%, 4.2% |
+| Trimmed corner frequency over mismatch | 9 to 11 MHz | trimsearch | from 9.54 MHz | 9.42 MHz, ss_rchigh_hot sample 4; 10.95 MHz, ss_rchigh_hot sample 8 | 4.7%, 0.4% |
+| Logic bench failures, unknown outputs after reset | 0 | logic | 0 of 7880 checks, 0 of 5296 | | |
+| Setup slack, slow and fast library | at least 0 ns | flow | | 18.50 ns slow, 19.42 ns fast | 18.5 ns |
+| Hold slack, slow and fast library | at least 0 ns | flow | | 0.89 ns slow, 0.20 ns fast | 0.20 ns |
 | Routing and antenna violations | 0 | flow | 0 and 0 | | |
-| Model corner frequency against the transistors, codes 000, 100, 111 | at most 3% | model | 0.11% | 0.13%, sf_rclow_cold | 2.9 points |
-| Q, trim 100 (project) | 0.69 to 0.73 | ac | 0.718 | | 0.012 |
-| Q at every trim code (project) | 0.69 to 0.73 | trim | 0.7176 to 0.7187 | | 0.011 |
-| Q at every code and corner (project) | 0.69 to 0.725 | trim | | 0.6930, fs_rclow_hot 000; 0.7203, sf_rclow_cold 000 | 0.0030, 0.0047 |
-| Search code against the code nearest 10 MHz (project) | within 1 | trimsearch | +1 | +1 tt, -1 fs_rclow_hot | 0 |
-| Search with the tone at 100 mVpp (project) | 9 to 11 MHz | trimsearch | 9.57 MHz (code 100) | | 5.9% |
-| CMFB DC loop gain (project) | at least 10 | cmfb | 44 and 219 | 11.6, fs_rclow_hot node 1 | 16% |
-| Reference current (project) | 14 to 41 uA | startup | 22.3 uA | 16.4 uA, ff_rchigh_cold; 37.1 uA, fs_rclow_hot | 17%, 10% |
-| Reference current over mismatch (project) | 14 to 41 uA | startup | 22.0 to 22.9 uA | | 44% |
-| Trim reach, code 111 (project) | at least 10 MHz at ss_rchigh_hot | trim | | 10.92 MHz | 9.2% |
-| Trim reach, code 000 (project) | at most 10 MHz at sf_rclow_cold | trim | | 8.82 MHz | 12% |
-| Largest trim step (project) | at most 15% | trim | 12.9% | | 2.1 points |
-| Supply term (project, stretch) | at most 0.5% | supply | 0.47% | 5.1%, fs_rclow_hot | missed at four corners |
-| Model Q, trim 100 (project) | 0.69 to 0.73 | model | 0.718 | | 0.012 |
-| Model noise against the transistors' (project) | within 10% | model | -1.9% | -2.0%, ss_rchigh_hot | 8.0 points |
-| Model parameters against the committed files (project) | at most 1% | model | 1e-8% | 3e-8%, sf_rclow_cold | 1 point |
+
+The project's own rows, every one met, are listed with the rest in the datasheet. Those of
+the power-down, the search's repairs and the supply rejection:
+
+| Row | Limit | Bench | Worst, where | Margin |
+|---|---|---|---|---|
+| Supply current in power-down, tt | at most 1 uA at 1.62 and 1.98 V | pd | 0.0011 uA, 1.98 V | 99.9% |
+| Supply current in power-down | at most 2 uA at 1.62 and 1.98 V | pd | 1.227 uA, fs_rclow_hot 1.98 V (1.218 uA of it the logic's) | 39% |
+| Wake from power-down | at most 5 us at 1.62 and 1.98 V | pd | 2.47 us, ss_rchigh_hot 1.62 V | 2.53 us |
+| Wake over mismatch | at most 5 us | pd | 1.51 us, tt sample 7 | 3.49 us |
+| Differential supply rejection, 100 kHz to 10 MHz | at least 50 dB | psrr | 70.5 dB at 10 MHz, sf_rclow_cold | 20.5 dB |
+| Differential supply rejection over mismatch | at least 50 dB | psrr | 64.3 dB at 10 MHz, tt sample 11 | 14.3 dB |
+| lead with the search off | within 0.1 V of vss | ac | 0.12 uV, fs_rclow_hot | 0.1 V |
+| Search after a pd pulse in the last trial | 9 to 11 MHz at ss_rchigh_hot | trimsearch_pd | 9.56 MHz (code 110, as at power-on) | 6.2% |
+| Search with the tone at 100 mVpp | 9 to 11 MHz at tt | trimsearch_small | 9.57 MHz (code 100) | 6.3% |
+| Search code against the code nearest 10 MHz | within 1 | trimsearch | +1 tt, -1 fs_rclow_hot | 0 |
+| Slicer hysteresis | 15 to 40 mV | slicer | 23.9 mV, ff_rchigh_cold; 30.2 mV, fs_rclow_hot | 59%, 25% |
+| Slicer hysteresis over mismatch | 15 to 40 mV | slicer | 24.9 to 25.5 mV | 66% |
+| Slicer delay | at most 20 ns | slicer | 11.75 ns, ss_rchigh_hot | 41% |
+| Slicer input capacitance, on against off | at most 1% of C1 | slicer | 0.059%, fs_rclow_hot | 0.94 points |
+| Logic leakage against flow/leakage.txt | at most 1% | flow | 0.0002% | |
+| Q at every code and corner | 0.69 to 0.725 | trim | 0.6930, fs_rclow_hot 000; 0.7203, sf_rclow_cold 000 | 0.0030, 0.0047 |
 
 The drift, the noise and the supply term miss their stretch rows, which gate nothing. The
 supply term's attempts are in doc/failures.rst. signoff/pending is empty. Every planted fault
-is caught: the resistor on the narrow device (spec:iref, 110 to 249 uA), the swapped
-integrator capacitors (spec:fc, 14.02 MHz at sf_rclow_cold, and spec:model_q, 0.970), the
-search logic keeping a trial bit against lead (spec:logic_bench, 180 failures) and one
-input-pair finger on the wrong output (lvs of heir_core).
+is caught: the resistor on the narrow device (spec:iref), the swapped integrator capacitors
+(spec:fc and spec:model_q), the search logic keeping a trial bit against lead
+(spec:logic_bench), the injector's source switch held on in power-down (spec:pd_current_tt)
+and one input-pair finger on the wrong output (lvs of heir_core).
 
 The search at each corner, with the tone at 9.94 MHz:
 
 | Corner | Code found | Code nearest 10 MHz | fc at the code found | Search time |
 |---|---|---|---|---|
-| tt | 101 | 100 | 10.54 MHz | 5.05 us |
-| ss_rchigh_hot | 110 | 110 | 9.56 MHz | 5.25 us |
-| sf_rclow_cold | 010 | 010 | 10.13 MHz | 4.95 us |
-| ff_rchigh_cold | 110 | 110 | 10.27 MHz | 5.25 us |
-| fs_rclow_hot | 011 | 100 | 9.48 MHz | 5.05 us |
+| tt | 101 | 100 | 10.54 MHz | 5.15 us |
+| ss_rchigh_hot | 110 | 110 | 9.56 MHz | 5.45 us |
+| sf_rclow_cold | 010 | 010 | 10.13 MHz | 5.05 us |
+| ff_rchigh_cold | 110 | 110 | 10.27 MHz | 5.35 us |
+| fs_rclow_hot | 011 | 100 | 9.48 MHz | 5.25 us |
 
-Over 16 mismatch samples the trimmed corner spans 9.50 to 10.63 MHz at tt (codes 100 and
-101), 9.50 to 10.89 MHz at ss_rchigh_hot (110 in 15 samples, 111 in one) and 10.06 to
-10.21 MHz at sf_rclow_cold (010 in all). The search time counts from the release of rst_n,
-and includes the slicers' start, up to 0.7 us at ss_rchigh_hot.
+The search time counts from the release of rst_n and includes the slicers' start. Over 16
+mismatch samples at ss_rchigh_hot one sample selects code 111 at 10.95 MHz, 0.4% inside the
+window. The trim's re-centring on the drawn capacitor cells is planned to widen that margin.
+
+In power-down the transistors draw 0.4 to 9 nA, and the search logic, which stays powered to
+hold its code, leaks the rest: 0.3 nA by the kit's tt_025C_1v80 library, and 0.78 and
+1.22 uA by ss_100C_1v60 and ff_100C_1v95 carried to 105 C, which the rows take at every other
+corner. The supply current in the ac bench's operating point now equals the tone transient's
+mean at every corner (560 uA at tt), since the arbiter's latch is cleared while idle.
 
 doc/datasheet.rst is the filter's reference manual, with every row's minimum, typical and
 maximum, the trim table, the power-on search, the supply term, the model and the curves.
@@ -98,9 +109,9 @@ DRC in KLayout's deck and Magic's full rules, LVS, and one row on each cell:
 
 | Cell | Row | Worst, where | Area | Wiring capacitance |
 |---|---|---|---|---|
-| heir_bias | reference current 14 to 41 uA | 16.4 uA, ff_rchigh_cold | 8191 um2 | 1176 fF |
+| heir_bias | reference current 14 to 41 uA | 16.4 uA, ff_rchigh_cold | 8402 um2 | 1202 fF |
 | heir_gm | gm of the cell times the core resistor, 0.72 to 0.90 | 0.756, fs_rclow_hot | 1713 um2 | 178 fF |
-| heir_cmfb | phase margin round one heir_gm, at least 55 degrees | 83.3 degrees, sf_rclow_cold | 6741 um2 | 325 fF |
+| heir_cmfb | phase margin round one heir_gm, at least 55 degrees | 83.3 degrees, sf_rclow_cold | 6741 um2 | 338 fF |
 
 The crossings of the specification's ranges (process tt, ss, ff, sf and fs against low,
 typical and high passives, at 0 and 105 C and both supplies) are run outside CI with
@@ -118,14 +129,14 @@ cells/heir_biquad.sp wires them.
 
 | Cell | Contents |
 |---|---|
-| heir_bias | 1:4 beta multiplier of four narrow and sixteen wide units (W=15 L=4, each a copy of one input device), R of four 5.73 um res_high_po segments (about 1 kOhm), an NMOS cascode on the wide device biased from a res_high_po level, cascoded PMOS mirrors, current-injection start-up, vbp and vbn |
+| heir_bias | 1:4 beta multiplier of four narrow and sixteen wide units (W=15 L=4, each a copy of one input device), R of four 5.73 um res_high_po segments (about 1 kOhm), an NMOS cascode on the wide device biased from a res_high_po level, cascoded PMOS mirrors, current-injection start-up with a switch in the injector's source, vbp and vbn, and the power-down pull-ups and pull-downs |
 | heir_gm | NMOS input pair split in halves for an A B B A row, L=4 tail, PMOS loads split into a fixed part on vbp and a controlled part on vcmfb |
-| heir_cmfb | 2 MOhm resistive sense with MIM shunts, NMOS error pair into a folded NMOS diode, a mirror of seven units into the vcmfb diode |
-| heir_cap | one side's MIM (fixed units, seven binary trim units and a half unit for the search) with their switches and inverters; each node's cells take their own fixed size |
-| heir_gatecap | six NMOS gate fingers on each side of node 2, which give node 2 node 1's share of gate capacitance so that Q holds over the MIM's spread |
+| heir_cmfb | 2 MOhm resistive sense with MIM shunts, NMOS error pair into a folded NMOS diode, a mirror of seven units into the vcmfb diode; pbias and vcmfb pulled to vdd in power-down |
+| heir_cap | one side's MIM (fixed units, seven binary trim units and a half unit for the search) with their switches and inverters on the kit's high-threshold pfet; each node's cells take their own fixed size |
+| heir_gatecap | six NMOS gate fingers on each side of node 2, which give node 2 node 1's share of gate capacitance so that Q holds over the MIM's spread, and the switch that holds that output at vss in power-down |
 | heir_slicer | always-biased preamplifier of 36 um2 a side, a resistor-loaded gain stage, followers, a comparator with about 25 mV of hysteresis and an inverter to full swing; everything after the preamplifier is enabled by en |
-| heir_arbiter | mutual-exclusion element on the two slicers' rising edges through equal inverters, a metastability filter and a latch that holds lead |
-| heir_vcm | vcm from a replica of the input device over a saturated tail replica and a res_high_po level |
+| heir_arbiter | mutual-exclusion element on the two slicers' rising edges through equal inverters, a metastability filter and a latch that holds lead, cleared while en is low so that lead rests at vss |
+| heir_vcm | vcm from a replica of the input device over a saturated tail replica and a res_high_po level; vcm held at vss in power-down |
 
 | Port | Direction | Description |
 |---|---|---|
@@ -134,7 +145,8 @@ cells/heir_biquad.sp wires them.
 | vcm | output | common-mode level for the driving stage, gates only |
 | trim2, trim1, trim0 | input | capacitor trim, 100 is mid-scale, a higher code raises the corner; from the search logic |
 | th | input | half-LSB unit of both nodes, in while high; from the search logic |
-| slicer_en | input | turns the slicers' comparators on; from the search logic |
+| slicer_en | input | turns the slicers' comparators on and releases the arbiter's latch; from the search logic |
+| pd | input | power-down, high is off; static, from the chip, shared with the search logic |
 | ref_clk | output | the input slicer's output, the clock of the search logic |
 | lead | output | the arbiter's decision, high when node 1's rising edge came first |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -171,9 +183,12 @@ and an arbiter in transistors decides which rising edge came first. The search l
 rtl/heir_trim_search.sv, is clocked by the input slicer and tries the three bits MSB first
 with the half unit in, so each trial sits at the capacitance midpoint between two codes. It
 waits 8 reference cycles after reset, then 6 cycles after each trial code and takes a
-majority of 7 readings of lead; the whole search takes 47 cycles, 4.7 us. done then rises,
-the code is applied with the half unit out, and the slicers turn off. With search_en low
-the static pins pass through. The chip must hold search_en low whenever the tone is absent.
+majority of 7 readings of lead; done rises one cycle after the last decision, 48 cycles
+(4.8 us) in all. The code is then applied with the half unit out, and the slicers turn off.
+With search_en low the static pins pass through. pd acts on the logic without a clock: it
+never touches the code, the half state or done, so a finished code is kept, and an
+unfinished search restarts after pd falls, once WAKE_WAIT (30) reference cycles have covered
+the filter's wake. The chip must hold search_en low whenever the tone is absent.
 
 The logic is hardened by the stock OpenROAD flow for sky130hd from flow/run.sh (`make
 flow`), timed at the slow and fast libraries with a 5% derate. In ngspice the trimsearch
