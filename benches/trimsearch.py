@@ -8,6 +8,7 @@ instances draw no mismatch, so both decks draw the same sample.
 """
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -32,8 +33,11 @@ T_RELEASE = 1.2e-6
 T_STOP = 6.9e-6
 # after a pd pulse: the slicers' restart, the wake wait and a whole search
 T_AFTER_PD = 9.5e-6
+# the record runs on this long after done rises: the pins are read 5 ns after done's edge
+T_AFTER_DONE = 20e-9
 TRAN = "tran 0.1n 6.9u 0 1n"
 XTRTOL = "set xtrtol=7"
+BYPASS = "option bypass=1"
 MIN_SUPPLY_UA = 100.0
 PINS = ("v(trim2)", "v(trim1)", "v(trim0)")
 # the logic's vote count; the last votes of each trial give its edge skew
@@ -50,9 +54,9 @@ def compile_logic(work):
         raise BenchError(f"iverilog printed warnings, see {log}")
 
 
-def static_deck(lines, trial_codes):
-    """The search deck's netlist without the logic, and ac at every code and at the trial
-    codes with the half unit in."""
+def static_deck(lines, codes, trial_codes):
+    """The search deck's netlist without the logic, and ac at the codes and at the trial codes
+    with the half unit in."""
     out = []
     for line in lines:
         words = line.lower().split()
@@ -69,9 +73,11 @@ def static_deck(lines, trial_codes):
     out += ["alter rlow_en 1k", "op", "let supply_ua = -1e6 * i(vsupply)", 'echo "supply_ua = $&supply_ua" > bias.txt',
             "save v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.n1p) v(xdut.xcore.n1n)",
             "set wr_singlescale", "set wr_vecnames"]
-    for half, codes in ((0, search.CODES), (1, trial_codes)):
+    for half, states in ((0, codes), (1, trial_codes)):
+        if not states:
+            continue
         out += [f"alter rhighh {'1k' if half else '1g'}", f"alter rlowh {'1g' if half else '1k'}"]
-        for code in codes:
+        for code in states:
             for bit in (2, 1, 0):
                 high = code >> bit & 1
                 out += [f"alter rhigh{bit} {'1k' if high else '1g'}", f"alter rlow{bit} {'1g' if high else '1k'}"]
@@ -97,33 +103,66 @@ def only_line(deck, text):
     return lines[0]
 
 
-def search_deck(header, netlist, tone_vpp, pulse, method="trap"):
+def search_deck(header, netlist, tone_vpp, vdd, pulse, method="trap"):
     """The search deck, with pd held low or pulsed high over pulse = (start, stop) in s.
 
+    The transient stops once done has risen and T_AFTER_DONE has passed, or at its end if done
+    never rises. A stop leaves the points before it as they were, so the search's edges and
+    decisions are those of the whole run.
+
     Under gear the truncation tolerance goes back to ngspice's 1: with the relaxed one, gear's
-    damping holds back the arbiter's regeneration and its decisions come out wrong.
+    damping holds back the arbiter's regeneration and its decisions come out wrong. The gear
+    run is the reference for the trapezoidal one, so it also evaluates every device at every
+    iteration.
     """
     deck = compose(ROOT / "benches" / "trimsearch.sp", header, netlist).splitlines()
     pd_start, pd_stop = pulse if pulse else (1.0, 2.0)
     t_stop = pd_stop + T_AFTER_PD if pulse else T_STOP
     deck.insert(3, f".param tone_hz={TONE_HZ:.6g} tone_vpp={tone_vpp:.6g} t_release={T_RELEASE:.6g}"
                    f" pd_start={pd_start:.6g} pd_stop={pd_stop:.6g}")
-    deck[only_line(deck, TRAN)] = f"tran 0.1n {t_stop:.6g} 0 1n"
+    tran = only_line(deck, TRAN)
+    deck[tran:tran + 1] = [
+        f"stop when v(done) > {vdd / 2:.6g}",
+        f"tran 0.1n {t_stop:.6g} 0 1n",
+        "let t_done = time[length(time) - 1]",
+        f"if t_done < {t_stop * (1 - 1e-6):.9g}",
+        "  delete all",
+        f"  let t_end = t_done + {T_AFTER_DONE:.6g}",
+        "  stop when time > $&t_end",
+        "  resume",
+        "end"]
     if method == "gear":
         deck[only_line(deck, XTRTOL)] = "* trtol left at 1 under gear"
+        deck[only_line(deck, BYPASS)] = "* no device bypass under gear, the reference run"
         deck.insert(only_line(deck, ".control"), ".options method=gear")
     return deck
 
 
-def simulate(work, header, netlist, tone_vpp, vdd, pulse=None, method="trap"):
-    deck = search_deck(header, netlist, tone_vpp, pulse, method)
+def mismatch_sample():
+    """Whether this run is a mismatch sample: signoff sets SIGNOFF_SEED to the sample's seed,
+    and to nothing at a corner."""
+    if "SIGNOFF_SEED" not in os.environ:
+        raise BenchError("SIGNOFF_SEED is not set")
+    seed = os.environ["SIGNOFF_SEED"]
+    if seed and not seed.isdigit():
+        raise BenchError(f"SIGNOFF_SEED = {seed!r} is not a seed")
+    return bool(seed)
+
+
+def simulate(work, header, netlist, tone_vpp, vdd, pulse=None, method="trap", outcome_only=False):
+    """The search transient, then ac at every code and trial state, or at the code found
+    alone when only the outcome is read."""
+    deck = search_deck(header, netlist, tone_vpp, vdd, pulse, method)
     ngspice(work, "search", deck)
     wave = read_wrdata(work / "search.txt")
     for name in ("v(done)", "v(th)", "v(ref_clk)", "v(xdut.xcore.node1_clk)") + PINS:
         if name not in wave:
             raise hm.MeasureError(f"search.txt: no vector {name}")
     _, code = search.outcome(wave["time"], wave["v(done)"], [wave[name] for name in PINS], vdd, T_RELEASE)
-    ngspice(work, "static", static_deck(deck, [trial for trial, _ in search.trials(code)]))
+    if outcome_only:
+        ngspice(work, "static", static_deck(deck, [code], []))
+    else:
+        ngspice(work, "static", static_deck(deck, search.CODES, [trial for trial, _ in search.trials(code)]))
     supply = read_assignments(work / "bias.txt")
     hm.check_supply([value for key, value in supply.items() if key == "supply_ua"], MIN_SUPPLY_UA)
 
@@ -144,7 +183,10 @@ def pulse_in_last_trial(time, wave, vdd, pd_start):
                               + ", ".join(f"{name} {value:.3g} V" for name, value in at.items()))
 
 
-def figures(work, vdd, pulse=None):
+def figures(work, vdd, pulse=None, outcome_only=False):
+    """The search's figures. With outcome_only (a mismatch sample) they stop at the code found,
+    its search time and its corner: the code nearest 10 MHz and the trials' figures need the ac
+    runs at every code and trial state, and are read at the corners."""
     wave = read_wrdata(work / "search.txt")
     for name in ("v(done)", "v(th)", "v(ref_clk)", "v(xdut.xcore.node1_clk)") + PINS:
         if name not in wave:
@@ -161,15 +203,19 @@ def figures(work, vdd, pulse=None):
     else:
         elapsed, code = search.outcome(time, wave["v(done)"], bits, vdd, T_RELEASE)
 
+    freq, h, band = response(work / f"ac_c{code}.txt")
+    fc_code = hm.corner_frequency(freq, h)
+    out = [("tone_mhz", TONE_HZ / 1e6), ("code", code), ("search_time_us", elapsed * 1e6),
+           ("fc_trimmed_mhz", fc_code / 1e6), ("fc_over_inphase", fc_code / search.inphase_frequency(freq, band))]
+    if outcome_only:
+        return out
+
     responses = {(0, code_ac): response(work / f"ac_c{code_ac}.txt") for code_ac in search.CODES}
     for trial, _ in search.trials(code):
         responses[1, trial] = response(work / f"ac_h{trial}.txt")
     fc = {code_ac: hm.corner_frequency(*responses[0, code_ac][:2]) for code_ac in search.CODES}
     nearest = search.nearest_code(fc, TARGET_HZ)
-    freq, _, band = responses[0, code]
-    out = [("tone_mhz", TONE_HZ / 1e6), ("code", code), ("nearest_code", nearest), ("code_error", code - nearest),
-           ("search_time_us", elapsed * 1e6), ("fc_trimmed_mhz", fc[code] / 1e6),
-           ("fc_over_inphase", fc[code] / search.inphase_frequency(freq, band))]
+    out[2:2] = [("nearest_code", nearest), ("code_error", code - nearest)]
     if pulse:
         # the restarted search's trials overlap the wake, so only its outcome is read
         return out
@@ -222,9 +268,11 @@ def main(argv=None):
     work = Path(setting("SIGNOFF_DIR"))
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     vdd = float(setting("SIGNOFF_VDD"))
+    # a mismatch sample is judged on the code found and its corner; the trials are read at corners
+    outcome_only = mismatch_sample()
     compile_logic(work)
-    simulate(work, header, netlist, tone_vpp, vdd, pulse, method)
-    for name, value in figures(work, vdd, pulse):
+    simulate(work, header, netlist, tone_vpp, vdd, pulse, method, outcome_only)
+    for name, value in figures(work, vdd, pulse, outcome_only):
         print(f"{name} = {value:.6g}")
 
 

@@ -276,7 +276,7 @@ fast PMOS and 105 C, which power-down could not afford.
 
 The arbiter's decision latch is cleared while slicer_en is low, so lead rests at vss
 whenever the search is idle and in every operating point (the lead_rest row holds it within
-0.1 V of vss at every corner). The arbiter bench drives both inputs through real inverters from one ramp, with a swept time
+0.1 V of vss at every corner and both supplies). The arbiter bench drives both inputs through real inverters from one ramp, with a swept time
 difference, after a first cycle won by either side. The decision changes at 0 ps within the
 bench's 1 ps resolution at the five corners (``signoff sim signoff/heir_biquad.toml
 arbiter``, schematic, outside CI), and lead never moves when the mutual-exclusion element

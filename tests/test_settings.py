@@ -14,18 +14,30 @@ def run_without(command, missing, tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env.update({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
                 "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.8",
-                "SIGNOFF_CORNER": "tt"})
+                "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": ""})
     (tmp_path / "cells.spice").write_text("* empty\n")
     env.pop(missing, None)
     return subprocess.run([sys.executable] + command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
 
 
-@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_SEED"])
 def test_trimsearch_names_a_missing_setting(tmp_path, missing):
     result = run_without(["benches/trimsearch.py", "--tone-vpp", "0.2"], missing, tmp_path)
     assert result.returncode != 0
     assert missing in result.stderr
     assert not result.stdout.strip()
+
+
+def test_trimsearch_refuses_a_garbled_seed(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import trimsearch
+    from model import BenchError
+    for seed, sample in (("", False), ("7", True), ("10000016", True)):
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+        assert trimsearch.mismatch_sample() is sample
+    monkeypatch.setenv("SIGNOFF_SEED", "tt")
+    with pytest.raises(BenchError, match="SIGNOFF_SEED"):
+        trimsearch.mismatch_sample()
 
 
 @pytest.mark.parametrize("arguments", [[], ["--tone-vpp"], ["--tone-vpp", "garbled"], ["--tone-vpp", "200"],

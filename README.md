@@ -193,7 +193,9 @@ the filter's wake. The chip must hold search_en low whenever the tone is absent.
 The logic is hardened by the stock OpenROAD flow for sky130hd from flow/run.sh (`make
 flow`), timed at the slow and fast libraries with a 5% derate. In ngspice the trimsearch
 bench runs the whole filter from its supply ramp with the RTL in Icarus through d_cosim,
-then the ac circuit at every static code and at each trial state.
+until 20 ns after done rises, then the ac circuit at every static code and at each trial
+state; a mismatch sample runs the ac circuit at the code found alone, since its row reads only
+that code's corner.
 
 ![heir_trim_search](doc/heir_trim_search_layout.png)
 
