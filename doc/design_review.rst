@@ -405,7 +405,8 @@ extracted, the other cells from their schematics) unless the entry names another
        ngspice's own truncation tolerance costs 2.7 times as much, so CI keeps the
        trapezoidal run and the figure comes from the gear bench (doc/failures.rst).
      - trimsearch against trimsearch_gear at the five corners: same codes and fc, trial skews
-       within 0.3 ns. Met for the figure; CI's runs still ring.
+       within 0.3 ns, and within 0.31 ns once the trapezoidal run took device bypass. Met for
+       the figure; CI's runs still ring.
    * - 37
      - The flow's fast library is cold, so the power-down row cannot see the logic's worst
        leakage.

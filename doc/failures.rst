@@ -367,3 +367,36 @@ at 0.64 V at tt and 1.98 V. The bench reported a wake time of 1.25 us, because i
 settling to the final value whatever that value was. The layout is mended (LVS matches), and
 the power-down bench now also fails a run whose woken output common mode ends more than
 100 mV from the vcm pin.
+
+CI past its 25 minutes
+----------------------
+
+The fresh-clone CI runs of the power-down work took 29 and 31.6 minutes on 8 cores. A local
+`signoff run signoff/heir_biquad.toml` of that revision took 1,620 s, with the 8 workers
+busy to the end: 12,064 core-seconds of runs as measured under that load (each run's wall
+time, summed), 8,124 of them the 53 search runs at 153 s each. Three changes were tried on
+the search bench, which is where the time goes.
+
+- A 2 ns largest step in place of 1 ns needed 34% fewer Newton iterations at tt, but the
+  Icarus shim of d_cosim reported "time reversal" in four of the five corners' runs, which
+  voids them: a rejected analog step went back past a time already given to the logic. The
+  step stays at 1 ns.
+- The record now ends 20 ns after done rises, a mismatch sample runs the ac circuit at the
+  code found alone (its row reads only that code's corner; the code nearest 10 MHz and the
+  trials' figures are read at the corners), and lead_rest takes the fc row's runs at both
+  supplies instead of runs of its own. Kept.
+- SPICE's device bypass in the trapezoidal search run cut the device-load time by 43% at tt.
+  The code and fc are the same at the five corners and in 47 of the 48 mismatch samples;
+  ss_rchigh_hot sample 8, whose trial sat at its balance, chose 110 (9.57 MHz) in place of
+  111 (10.95 MHz), the code nearer 10 MHz. Trial skews stay within 0.34 ns of the run without
+  bypass and within 0.31 ns of the gear reference, against 0.27 ns between the run without
+  bypass and the gear reference. At ss_rchigh_hot, in the
+  corner's own run and in sample 7, the input slicer gives one extra edge 58 ns before its
+  first regular one as it starts, which neither the run without bypass nor the gear run
+  shows; START_WAIT absorbs it and the search ends one reference cycle earlier (5.35 against
+  5.45 us). Kept in the trapezoidal run; the gear run, the datasheet's figure and the
+  reference, evaluates every device.
+
+The same local run then took 1,269 s, with 9,311 core-seconds of runs and the search runs at
+100 s each. Every operating point of the whole filter still fails its first Newton iterations
+and goes to gmin stepping, about 650 iterations; that is left as it is.

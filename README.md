@@ -46,7 +46,7 @@ mismatch samples where a row asks for them. The margin is taken at the worst fig
 | Bias settling after 1.62 V | at most 2 us | startup | 0 us | 0 us at every corner and sample | 2 us |
 | Model corner frequency against the transistors | at most 3% | model | 0.11% | 0.13%, sf_rclow_cold | 2.9 points |
 | Trimmed corner frequency | 9 to 11 MHz | trimsearch | 10.54 MHz (code 101) | 9.48 MHz, fs_rclow_hot | 5.3%, 4.2% |
-| Trimmed corner frequency over mismatch | 9 to 11 MHz | trimsearch | from 9.54 MHz | 9.42 MHz, ss_rchigh_hot sample 4; 10.95 MHz, ss_rchigh_hot sample 8 | 4.7%, 0.4% |
+| Trimmed corner frequency over mismatch | 9 to 11 MHz | trimsearch | from 9.54 MHz | 9.42 MHz, ss_rchigh_hot sample 4; 10.93 MHz, ss_rchigh_hot sample 16 | 4.7%, 0.6% |
 | Logic bench failures, unknown outputs after reset | 0 | logic | 0 of 7880 checks, 0 of 5296 | | |
 | Setup slack, slow and fast library | at least 0 ns | flow | | 18.50 ns slow, 19.42 ns fast | 18.5 ns |
 | Hold slack, slow and fast library | at least 0 ns | flow | | 0.89 ns slow, 0.20 ns fast | 0.20 ns |
@@ -86,13 +86,13 @@ The search at each corner, with the tone at 9.94 MHz:
 | Corner | Code found | Code nearest 10 MHz | fc at the code found | Search time |
 |---|---|---|---|---|
 | tt | 101 | 100 | 10.54 MHz | 5.15 us |
-| ss_rchigh_hot | 110 | 110 | 9.56 MHz | 5.45 us |
+| ss_rchigh_hot | 110 | 110 | 9.56 MHz | 5.35 us |
 | sf_rclow_cold | 010 | 010 | 10.13 MHz | 5.05 us |
 | ff_rchigh_cold | 110 | 110 | 10.27 MHz | 5.35 us |
 | fs_rclow_hot | 011 | 100 | 9.48 MHz | 5.25 us |
 
 The search time counts from the release of rst_n and includes the slicers' start. Over 16
-mismatch samples at ss_rchigh_hot one sample selects code 111 at 10.95 MHz, 0.4% inside the
+mismatch samples at ss_rchigh_hot one sample selects code 111 at 10.93 MHz, 0.6% inside the
 window. The trim's re-centring on the drawn capacitor cells is planned to widen that margin.
 
 In power-down the transistors draw 0.4 to 9 nA, and the search logic, which stays powered to
@@ -193,7 +193,8 @@ the filter's wake. The chip must hold search_en low whenever the tone is absent.
 The logic is hardened by the stock OpenROAD flow for sky130hd from flow/run.sh (`make
 flow`), timed at the slow and fast libraries with a 5% derate. In ngspice the trimsearch
 bench runs the whole filter from its supply ramp with the RTL in Icarus through d_cosim,
-until 20 ns after done rises, then the ac circuit at every static code and at each trial
+under the trapezoidal rule with SPICE's device bypass (doc/failures.rst, "CI past its 25
+minutes"), until 20 ns after done rises, then the ac circuit at every static code and at each trial
 state; a mismatch sample runs the ac circuit at the code found alone, since its row reads only
 that code's corner.
 
