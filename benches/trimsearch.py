@@ -184,9 +184,11 @@ def pulse_in_last_trial(time, wave, vdd, pd_start):
 
 
 def figures(work, vdd, pulse=None, outcome_only=False):
-    """The search's figures. With outcome_only (a mismatch sample) they stop at the code found,
-    its search time and its corner: the code nearest 10 MHz and the trials' figures need the ac
-    runs at every code and trial state, and are read at the corners."""
+    """The search's figures. With outcome_only (a mismatch sample) or a pd pulse they stop at
+    the code found, its search time and its corner: the code nearest 10 MHz and the trials'
+    figures need the ac runs at every code and trial state, and are read at the corners. A
+    search that pd restarted has trials that overlap the wake, so only its outcome is read."""
+    outcome_only = outcome_only or pulse is not None
     wave = read_wrdata(work / "search.txt")
     for name in ("v(done)", "v(th)", "v(ref_clk)", "v(xdut.xcore.node1_clk)") + PINS:
         if name not in wave:
@@ -216,9 +218,6 @@ def figures(work, vdd, pulse=None, outcome_only=False):
     fc = {code_ac: hm.corner_frequency(*responses[0, code_ac][:2]) for code_ac in search.CODES}
     nearest = search.nearest_code(fc, TARGET_HZ)
     out[2:2] = [("nearest_code", nearest), ("code_error", code - nearest)]
-    if pulse:
-        # the restarted search's trials overlap the wake, so only its outcome is read
-        return out
 
     # each trial's decision against its small-signal in-phase frequency, and the balance
     # that the edges measured during its votes give at the tone's amplitude
@@ -268,8 +267,9 @@ def main(argv=None):
     work = Path(setting("SIGNOFF_DIR"))
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     vdd = float(setting("SIGNOFF_VDD"))
-    # a mismatch sample is judged on the code found and its corner; the trials are read at corners
-    outcome_only = mismatch_sample()
+    # a mismatch sample, and a search that pd restarted, are judged on the code found and its
+    # corner; the trials and the code nearest 10 MHz are read at the corners' plain runs
+    outcome_only = mismatch_sample() or pulse is not None
     compile_logic(work)
     simulate(work, header, netlist, tone_vpp, vdd, pulse, method, outcome_only)
     for name, value in figures(work, vdd, pulse, outcome_only):
