@@ -431,11 +431,11 @@ extracted, the other cells from their schematics) unless the entry names another
        run, CI measured after the power-down work.
      - Fresh-clone CI took 29 and 31.6 minutes after the power-down work, then 23.9 minutes
        once the search bench took device bypass, a shorter record and ac at the code found
-       alone in its mismatch samples (doc/failures.rst, "CI past its 25 minutes"); the README
-       gives this revision's. The new benches' core-seconds, summed wall time of their runs
-       under the 8-way load of the local run of commit 025f647: pd 444 (budget 600),
-       trimsearch_pd 267 (budget 120, over: its record is 15.6 us), slicer 201 (400), psrr
-       128 (150). Met.
+       alone in its mismatch samples, and 22.4 minutes (commit 204a0f9) with the tone bench at
+       a 4 ns step (doc/failures.rst, "CI past its 25 minutes"). The new benches'
+       core-seconds in that run, summed wall time of their runs under its 8-way load: pd 372
+       (budget 600), trimsearch_pd 248 (budget 120, over: its record is 15.6 us), slicer 207
+       (400), psrr 116 (150). Met.
    * - 41
      - pd at the search's last edge can leave done high over a partly reset code.
      - medium

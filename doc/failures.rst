@@ -402,6 +402,7 @@ The same local run then took 1,269 s, with 9,311 core-seconds of runs and the se
 to finish was the one with the pd pulse, whose row reads only the code found; it now runs
 the ac circuit at that code alone, as a mismatch sample does. The tone bench's largest step
 went from 1 to 4 ns, 250 points a period of its 1 MHz tone: at the five corners hd3 moved by
-0.007 dB at most and gain and power by less than 0.01%, at about half the run time. Every
-operating point of the whole filter still fails its first Newton iterations and goes to gmin
-stepping, about 650 iterations; that is left as it is.
+0.007 dB at most and gain and power by less than 0.01%, at under a third of the run time.
+With both, the fresh-clone CI took 1,344 s (22.4 minutes). Every operating point of the
+whole filter still fails its first Newton iterations and goes to gmin stepping, about 650
+iterations; that is left as it is.

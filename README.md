@@ -25,8 +25,8 @@ by a power-on search against a 9.94 MHz reference tone at the input.
 ## Results
 
 The figures come from `signoff run signoff/heir_biquad.toml`, as `.ci/run` runs it on a fresh
-clone (SIGNOFF PASS; the whole of CI took 24 minutes, 1,432 s, on 8 cores in the fresh-clone
-run of commit 025f647, whose figures these are). The drawn core (heir_bias, heir_gm and heir_cmfb)
+clone (SIGNOFF PASS; the whole of CI took 22 minutes, 1,344 s, on 8 cores in the fresh-clone
+run of commit 204a0f9, whose figures these are). The drawn core (heir_bias, heir_gm and heir_cmfb)
 is simulated from the netlists that Magic extracts from its layouts, and heir_cap, heir_vcm,
 heir_slicer, heir_arbiter and heir_gatecap from their schematics. The run covers the five
 locked corners, the rows that ask for both supplies at 1.62 and 1.98 V, and 16 fixed-seed
