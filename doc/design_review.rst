@@ -434,7 +434,7 @@ extracted, the other cells from their schematics) unless the entry names another
        alone in its mismatch samples, and 22.4 minutes (commit 204a0f9) with the tone bench at
        a 4 ns step (doc/failures.rst, "CI past its 25 minutes"). The new benches'
        core-seconds in that run, summed wall time of their runs under its 8-way load: pd 372
-       (budget 600), trimsearch_pd 248 (budget 120, over: its record is 15.6 us), slicer 207
+       (budget 600), trimsearch_pd 248 (budget 120, over: its record runs to 14.8 us), slicer 207
        (400), psrr 116 (150). Met.
    * - 41
      - pd at the search's last edge can leave done high over a partly reset code.
