@@ -6,7 +6,6 @@ import argparse
 from concurrent.futures import ThreadPoolExecutor
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -14,8 +13,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
 import model_params as mp  # noqa: E402
 from heir_measure import MeasureError  # noqa: E402
+from model import BenchError, run  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "heir_biquad.limits.toml"
 PARAMS = ROOT / "model" / "params"
@@ -33,10 +35,6 @@ RESET_FIGURES = ("reset_checks", "unknown_outputs")
 MEASURED = ("worst_edge_error_ps",)
 PROBLEM = re.compile(r"^\s*(error|warning|fatal)\s*:", re.IGNORECASE | re.MULTILINE)
 COUNT = re.compile(r"^(\w+) = (\S*)\s*$")
-
-
-class BenchError(Exception):
-    pass
 
 
 def parse_figures(text, names, source):
@@ -90,15 +88,6 @@ def corners(limits=LIMITS):
     if not names or not all(names):
         raise BenchError(f"{limits}: no named corners")
     return names
-
-
-def run(command, log, cwd):
-    with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=cwd)
-    text = Path(log).read_text()
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
-    return text
 
 
 def simulate(work, name, top, sources, arguments=()):

@@ -1,6 +1,9 @@
 """Figures of merit for Heir-Biquad, computed from simulated waveforms."""
 
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -429,3 +432,23 @@ def rejection_db(freq, ripple, out, at):
         raise MeasureError("a zero ripple or output leaves the rejection undefined")
     rejection = 20 * np.log10(np.abs(ripple) / np.abs(out))
     return float(np.interp(np.log10(at), np.log10(freq), rejection))
+
+
+def post_main(program, kinds, argv):
+    """A post script's entry: the figures of one kind of run, from the folder in SIGNOFF_DIR."""
+    if len(argv) != 2 or argv[1] not in kinds:
+        print(f"usage: {program}.py {{{','.join(kinds)}}}", file=sys.stderr)
+        return 2
+    kind = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{program} {kind}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = kinds[kind](Path(folder))
+    except MeasureError as error:
+        print(f"{program} {kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {float(value):.8g}")
+    return 0

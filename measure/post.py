@@ -260,22 +260,7 @@ KINDS = {
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in KINDS:
-        print(f"usage: post.py {{{','.join(KINDS)}}}", file=sys.stderr)
-        return 2
-    kind = argv[1]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"post {kind}: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = KINDS[kind](Path(folder))
-    except hm.MeasureError as error:
-        print(f"post {kind}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {float(value):.8g}")
-    return 0
+    return hm.post_main("post", KINDS, argv)
 
 
 if __name__ == "__main__":

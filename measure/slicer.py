@@ -6,13 +6,11 @@ lines. Any file or measurement problem is reported on stderr with a non-zero exi
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from heir_measure import MeasureError
+from heir_measure import MeasureError, post_main
 from waves import read_assignments, read_wrdata
 
 # the arbiter's lead is read this long after the later of the two rising edges
@@ -307,22 +305,7 @@ KINDS = {"slicer": post_slicer, "arbiter": post_arbiter}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in KINDS:
-        print(f"usage: slicer.py {{{','.join(KINDS)}}}", file=sys.stderr)
-        return 2
-    kind = argv[1]
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"slicer {kind}: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = KINDS[kind](Path(folder))
-    except MeasureError as error:
-        print(f"slicer {kind}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {float(value):.8g}")
-    return 0
+    return post_main("slicer", KINDS, argv)
 
 
 if __name__ == "__main__":

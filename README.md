@@ -52,27 +52,10 @@ mismatch samples where a row asks for them. The margin is taken at the worst fig
 | Hold slack, slow and fast library | at least 0 ns | flow | | 0.89 ns slow, 0.20 ns fast | 0.20 ns |
 | Routing and antenna violations | 0 | flow | 0 and 0 | | |
 
-The project's own rows, every one met, are listed with the rest in the datasheet. Those of
-the power-down, the search's repairs and the supply rejection:
-
-| Row | Limit | Bench | Worst, where | Margin |
-|---|---|---|---|---|
-| Supply current in power-down, tt | at most 1 uA at 1.62 and 1.98 V | pd | 0.0011 uA, 1.98 V | 99.9% |
-| Supply current in power-down | at most 2 uA at 1.62 and 1.98 V | pd | 1.227 uA, fs_rclow_hot 1.98 V (1.218 uA of it the logic's) | 39% |
-| Wake from power-down | at most 5 us at 1.62 and 1.98 V | pd | 2.47 us, ss_rchigh_hot 1.62 V | 2.53 us |
-| Wake over mismatch | at most 5 us | pd | 1.51 us, tt sample 7 | 3.49 us |
-| Differential supply rejection, 100 kHz to 10 MHz | at least 50 dB | psrr | 70.5 dB at 10 MHz, sf_rclow_cold | 20.5 dB |
-| Differential supply rejection over mismatch | at least 50 dB | psrr | 64.3 dB at 10 MHz, tt sample 11 | 14.3 dB |
-| lead with the search off | within 0.1 V of vss | ac | 0.12 uV, fs_rclow_hot | 0.1 V |
-| Search after a pd pulse in the last trial | 9 to 11 MHz at ss_rchigh_hot | trimsearch_pd | 9.56 MHz (code 110, as at power-on) | 6.2% |
-| Search with the tone at 100 mVpp | 9 to 11 MHz at tt | trimsearch_small | 9.57 MHz (code 100) | 6.3% |
-| Search code against the code nearest 10 MHz | within 1 | trimsearch | +1 tt, -1 fs_rclow_hot | 0 |
-| Slicer hysteresis | 15 to 40 mV | slicer | 23.9 mV, ff_rchigh_cold; 30.2 mV, fs_rclow_hot | 59%, 25% |
-| Slicer hysteresis over mismatch | 15 to 40 mV | slicer | 24.9 to 25.5 mV | 66% |
-| Slicer delay | at most 20 ns | slicer | 11.75 ns, ss_rchigh_hot | 41% |
-| Slicer input capacitance, on against off | at most 1% of C1 | slicer | 0.059%, fs_rclow_hot | 0.94 points |
-| Logic leakage against flow/leakage.txt | at most 1% | flow | 0.0002% | |
-| Q at every code and corner | 0.69 to 0.725 | trim | 0.6930, fs_rclow_hot 000; 0.7203, sf_rclow_cold 000 | 0.0030, 0.0047 |
+The project's own rows are all met: Q over the codes and corners, the trim's reach and steps,
+the CMFB loops' gain, the reference current, power-down and wake, supply rejection, the slicer,
+the search's variants and the model's agreement. The datasheet's characteristics table lists
+every row with its least, typical and greatest figure.
 
 The drift, the noise and the supply term miss their stretch rows, which gate nothing. The
 supply term's attempts are in doc/failures.rst. signoff/pending is empty. Every planted fault
