@@ -19,11 +19,12 @@ TRIM_CODES = range(8)
 SUPPLY_ENDS = (("v162", 1.62), ("v198", 1.98))
 STARTUP_SUPPLY = 1.62
 STARTUP_BAND = 0.05
-# power-down: pd falls at PD_RELEASE; the current is the mean over the stay's last 2 us, and
-# the wake ends when the reference current is within 5% and the output common mode within
-# 10 mV of their means over the record's last 0.5 us
-PD_RELEASE = 10e-6
-PD_WINDOW = (8e-6, 10e-6)
+# power-down: the stay lasts until pd falls through half its level, at least PD_STAY; the
+# current is the mean over its last PD_MEAN, and the wake ends when the reference current is
+# within 5% and the output common mode within 10 mV of their means over the record's last
+# PD_FINAL
+PD_STAY = 10e-6
+PD_MEAN = 2e-6
 PD_FINAL = 0.5e-6
 WAKE_IREF_BAND = 0.05
 WAKE_VCM_MV = 10.0
@@ -198,15 +199,16 @@ def post_pd(folder, leakage_path=LEAKAGE, process=None):
     data = read_wrdata(path)
     time, isupply, iref, vout_cm, vpd, vcm_pin = (
         _vector(data, path, name) for name in ("time", "isupply", "iref", "vout_cm", "vpd", "vcm_pin"))
-    if time[-1] < PD_RELEASE + 2 * PD_FINAL:
+    # the bench's own drive: pd high from the operating point, released once, low at the end
+    if not (vpd[0] > 1.5 and vpd[-1] < 0.05):
+        raise hm.MeasureError(f"pd starts at {vpd[0]:.3g} V and ends at {vpd[-1]:.3g} V")
+    release = hm.first_crossing(time, -vpd, -vpd[0] / 2)
+    if release < PD_STAY * (1 - 1e-3):
+        raise hm.MeasureError(f"pd falls at {release * 1e6:.4g} us, before the {PD_STAY * 1e6:.3g} us stay ends")
+    if time[-1] < release + 2 * PD_FINAL:
         raise hm.MeasureError(f"{path}: record ends at {time[-1]:.4g} s, too soon after the wake")
 
-    # the bench's own drive: pd high through the stay, low at the end
-    high = hm.window_mean(time, vpd, *PD_WINDOW)
-    if not (high > 1.5 and vpd[-1] < 0.05):
-        raise hm.MeasureError(f"pd sat at {high:.3g} V in the stay and {vpd[-1]:.3g} V at the end")
-
-    analog = hm.window_mean(time, isupply, *PD_WINDOW) * 1e6
+    analog = hm.window_mean(time, isupply, release - PD_MEAN, release) * 1e6
     logic, source = hm.logic_leakage(read_assignments(leakage_path), process)
 
     end = (time[-1] - PD_FINAL, time[-1])
@@ -219,8 +221,8 @@ def post_pd(folder, leakage_path=LEAKAGE, process=None):
     if abs(cm_error) > WAKE_MAX_CM_ERROR_V:
         raise hm.MeasureError(f"output common mode {vcm_final:.4g} V ends {cm_error * 1e3:+.0f} mV from vcm: "
                               "the common-mode loops did not wake")
-    wake_iref = hm.settle_time(time, iref, PD_RELEASE, WAKE_IREF_BAND, final=iref_final)
-    wake_vcm = hm.settle_time(time, vout_cm, PD_RELEASE, WAKE_VCM_MV / 1e3 / abs(vcm_final), final=vcm_final)
+    wake_iref = hm.settle_time(time, iref, release, WAKE_IREF_BAND, final=iref_final)
+    wake_vcm = hm.settle_time(time, vout_cm, release, WAKE_VCM_MV / 1e3 / abs(vcm_final), final=vcm_final)
     return [("pd_analog_ua", analog),
             (f"pd_logic_{source}_ua", logic),
             ("pd_current_ua", analog + logic),

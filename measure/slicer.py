@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from heir_measure import MeasureError, post_main
+from heir_measure import MeasureError, post_main, window_mean
 from waves import read_assignments, read_wrdata
 
 # the arbiter's lead is read this long after the later of the two rising edges
@@ -96,15 +96,6 @@ def trip_points(time, vin, vout, level):
     if not up[0] < peak < down[0]:
         raise MeasureError("the output edges do not straddle the ramp's peak")
     return float(np.interp(up[0], time, vin)), float(np.interp(down[0], time, vin))
-
-
-def window_mean(time, values, t_start, t_stop):
-    """Time average of values over [t_start, t_stop]."""
-    time, (values,) = _record(time, values=values)
-    _window(time, t_start, t_stop)
-    inside = (time > t_start) & (time < t_stop)
-    points = np.concatenate(([t_start], time[inside], [t_stop]))
-    return float(np.trapezoid(np.interp(points, time, values), points) / (t_stop - t_start))
 
 
 def differential_capacitance(source_p, pin_p, source_n, pin_n, resistance, freq):

@@ -669,17 +669,19 @@ def test_logic_leakage_rejects():
             hm.logic_leakage(table, "tt" if "leak_tt_ua" not in table else "ss")
 
 
-def pd_record(iref_final=22e-6, wake_iref=1.0e-6, wake_vcm=1.5e-6, stay_ua=0.3, pd_low=0.0, cm_scale=1.0):
-    """pd high until 10 us; iref ramps to its final value by 10 us + wake_iref, the output
-    common mode overshoots by 50 mV and lands at 1.0 V by 10 us + wake_vcm."""
-    time = np.linspace(0, 18e-6, 1801)
-    supply = np.where(time < 10.05e-6, stay_ua * 1e-6, 560e-6)
-    supply = supply + np.where((time > 8e-6) & (time < 9e-6), 0.2e-6, 0)
-    iref = iref_final * np.clip((time - 10e-6) / wake_iref, 0, 1) / 0.95
+def pd_record(iref_final=22e-6, wake_iref=1.0e-6, wake_vcm=1.5e-6, stay_ua=0.3, pd_low=0.0, cm_scale=1.0,
+              release=10e-6):
+    """pd high until release; iref ramps to its final value by release + wake_iref, the output
+    common mode overshoots by 50 mV and lands at 1.0 V by release + wake_vcm."""
+    time = np.linspace(0, release + 8e-6, int(round((release + 8e-6) / 1e-8)) + 1)
+    supply = np.where(time < release + 0.05e-6, stay_ua * 1e-6, 560e-6)
+    supply = supply + np.where((time > release - 2e-6) & (time < release - 1e-6), 0.2e-6, 0)
+    iref = iref_final * np.clip((time - release) / wake_iref, 0, 1) / 0.95
     iref = np.minimum(iref, iref_final)
-    vcm = np.interp(time, [0, 10e-6, 10e-6 + wake_vcm / 2, 10e-6 + wake_vcm, 18e-6], [0, 0, 1.06, 1.01, 1.0])
-    vpd = np.where(time < 10e-6, 1.8, pd_low)
-    pin = np.where(time < 10e-6, 0.0, 0.98)
+    vcm = np.interp(time, [0, release, release + wake_vcm / 2, release + wake_vcm, release + 8e-6],
+                    [0, 0, 1.06, 1.01, 1.0])
+    vpd = np.where(time < release, 1.8, pd_low)
+    pin = np.where(time < release, 0.0, 0.98)
     return time, {"isupply": supply, "iref": iref, "vout_cm": vcm * cm_scale, "vpd": vpd, "vcm_pin": pin}
 
 
@@ -705,6 +707,21 @@ def test_post_pd_known_answer(tmp_path):
     assert figures["cm_error_mv"] == pytest.approx(20.4, abs=0.5)
     hot = dict(post.post_pd(tmp_path, leakage, "ss"))
     assert hot["pd_logic_ff_105c_ua"] == pytest.approx(0.8)
+
+
+def test_post_pd_follows_the_release(tmp_path):
+    import post
+    time, vectors = pd_record(release=12e-6, stay_ua=0.5)
+    write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
+    figures = dict(post.post_pd(tmp_path, write_leakage(tmp_path / "leakage.txt"), "tt"))
+    assert figures["pd_analog_ua"] == pytest.approx(0.6, abs=2e-3)
+    assert figures["wake_iref_us"] == pytest.approx(0.9025, abs=0.01)
+    assert figures["wake_vcm_us"] == pytest.approx(1.494, abs=0.01)
+    # a stay shorter than the rows' 10 us is refused
+    time, vectors = pd_record(release=9e-6)
+    write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
+    with pytest.raises(MeasureError, match="before the 10 us stay"):
+        post.post_pd(tmp_path, write_leakage(tmp_path / "leakage.txt"), "tt")
 
 
 def test_post_pd_wake_order(tmp_path):
