@@ -20,7 +20,7 @@ SUPPLY_ENDS = (("v162", 1.62), ("v198", 1.98))
 STARTUP_SUPPLY = 1.62
 STARTUP_BAND = 0.05
 # power-down: the stay lasts until pd falls through half its level, at least PD_STAY; the
-# current is the mean over its last PD_MEAN, and the wake ends when the reference current is
+# current is the mean over its last PD_MEAN before pd starts to fall, and the wake ends when the reference current is
 # within 5% and the output common mode within 10 mV of their means over the record's last
 # PD_FINAL
 PD_STAY = 10e-6
@@ -203,12 +203,14 @@ def post_pd(folder, leakage_path=LEAKAGE, process=None):
     if not (vpd[0] > 1.5 and vpd[-1] < 0.05):
         raise hm.MeasureError(f"pd starts at {vpd[0]:.3g} V and ends at {vpd[-1]:.3g} V")
     release = hm.first_crossing(time, -vpd, -vpd[0] / 2)
+    # the stay's current is read before pd starts to fall, clear of its edge's switching charge
+    edge = hm.first_crossing(time, -vpd, -0.99 * vpd[0])
     if release < PD_STAY * (1 - 1e-3):
         raise hm.MeasureError(f"pd falls at {release * 1e6:.4g} us, before the {PD_STAY * 1e6:.3g} us stay ends")
     if time[-1] < release + 2 * PD_FINAL:
         raise hm.MeasureError(f"{path}: record ends at {time[-1]:.4g} s, too soon after the wake")
 
-    analog = hm.window_mean(time, isupply, release - PD_MEAN, release) * 1e6
+    analog = hm.window_mean(time, isupply, edge - PD_MEAN, edge) * 1e6
     logic, source = hm.logic_leakage(read_assignments(leakage_path), process)
 
     end = (time[-1] - PD_FINAL, time[-1])

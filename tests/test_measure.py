@@ -717,6 +717,15 @@ def test_post_pd_follows_the_release(tmp_path):
     assert figures["pd_analog_ua"] == pytest.approx(0.6, abs=2e-3)
     assert figures["wake_iref_us"] == pytest.approx(0.9025, abs=0.01)
     assert figures["wake_vcm_us"] == pytest.approx(1.494, abs=0.01)
+    # pd falling over 0.2 us with a switching spike on its edge: the spike stays out
+    time, vectors = pd_record()
+    edge = (time > 10e-6) & (time < 10.2e-6)
+    vectors["vpd"] = np.where(edge, 1.8 * (10.2e-6 - time) / 0.2e-6, vectors["vpd"])
+    vectors["vpd"] = np.where(time <= 10e-6, 1.8, vectors["vpd"])
+    vectors["isupply"] = vectors["isupply"] + np.where(edge, 50e-6, 0)
+    write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
+    figures = dict(post.post_pd(tmp_path, write_leakage(tmp_path / "leakage.txt"), "tt"))
+    assert figures["pd_analog_ua"] == pytest.approx(0.4, abs=2e-3)
     # a stay shorter than the rows' 10 us is refused
     time, vectors = pd_record(release=9e-6)
     write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
