@@ -725,7 +725,8 @@ def test_post_pd_follows_the_release(tmp_path):
     vectors["isupply"] = vectors["isupply"] + np.where(edge, 50e-6, 0)
     write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
     figures = dict(post.post_pd(tmp_path, write_leakage(tmp_path / "leakage.txt"), "tt"))
-    assert figures["pd_analog_ua"] == pytest.approx(0.4, abs=2e-3)
+    # the whole spike would add 5 uA; the record's 10 ns points let only its first ramp in
+    assert figures["pd_analog_ua"] == pytest.approx(0.4, abs=0.01)
     # a stay shorter than the rows' 10 us is refused
     time, vectors = pd_record(release=9e-6)
     write_wrdata(tmp_path / "pd.txt", "time", time, vectors)
