@@ -7,6 +7,7 @@ lines. Any file or measurement problem is reported on stderr with a non-zero exi
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,9 @@ PSRR_DIFF_HZ = (("100k", 1e5), ("1m", 1e6), ("10m", 1e7))
 PSRR_CM_HZ = 1e6
 ROOT = Path(__file__).resolve().parents[1]
 LEAKAGE = ROOT / "flow" / "leakage.txt"
+LIMITS = ROOT / "signoff" / "heir_biquad.limits.toml"
+# the row whose window holds every code that the search or a static trim settles on
+TRIMMED_ROW = "trim_search"
 # the filter draws 300 to 700 uA; with the bias core off it draws a few uA
 MIN_SUPPLY_UA = 100.0
 
@@ -124,6 +128,41 @@ def post_noise(folder):
     share = hm.flicker_share(totals)
     return supply + [("noise_uvrms", totals["onoise_total"] * 1e6),
             ("flicker_share_pct", share * 100)]
+
+
+def trimmed_window(limits=LIMITS, row=TRIMMED_ROW):
+    """The trimmed corner-frequency window in Hz, from the row's min and max."""
+    try:
+        with open(limits, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise hm.MeasureError(f"{limits}: {error}") from None
+    found = [item for item in rows if item.get("name") == row]
+    if len(found) != 1 or not {"min", "max"} <= found[0].keys():
+        raise hm.MeasureError(f"{limits}: no single row {row} with min and max")
+    low, high = found[0]["min"], found[0]["max"]
+    if not 0 < low < high:
+        raise hm.MeasureError(f"{limits}: row {row} has an empty window")
+    return low * 1e6, high * 1e6
+
+
+def post_noise_trim(folder, limits=LIMITS):
+    supply = _supply(folder)
+    low, high = trimmed_window(limits)
+    fc, noise = {}, {}
+    for code in TRIM_CODES:
+        fc[code] = hm.corner_frequency(*_transfer(folder / f"noise_trim_ac_c{code}.txt"))
+        path = folder / f"noise_trim_c{code}.txt"
+        total = read_assignments(path).get("onoise_total")
+        if total is None or not total > 0:
+            raise hm.MeasureError(f"{path}: no positive onoise_total")
+        noise[code] = total * 1e6
+    inside = [code for code in TRIM_CODES if low <= fc[code] <= high]
+    if not inside:
+        raise hm.MeasureError(f"no trim code has its corner within {low / 1e6:g} to {high / 1e6:g} MHz")
+    return (supply + [(f"fc_mhz_c{code}", fc[code] / 1e6) for code in TRIM_CODES]
+            + [(f"noise_uvrms_c{code}", noise[code]) for code in TRIM_CODES]
+            + [("noise_trim_uvrms", noise[code]) for code in inside])
 
 
 def post_tone(folder):
@@ -254,6 +293,7 @@ KINDS = {
     "trim": post_trim,
     "supply": post_supply,
     "noise": post_noise,
+    "noise_trim": post_noise_trim,
     "tone": post_tone,
     "loop": post_loop,
     "biasloop": post_biasloop,

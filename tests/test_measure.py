@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "measure"))
 
 import heir_measure as hm  # noqa: E402
+import post  # noqa: E402
 from heir_measure import MeasureError  # noqa: E402
 from waves import read_assignments, read_wrdata  # noqa: E402
 
@@ -512,6 +513,60 @@ def test_post_noise(tmp_path):
     assert figures["flicker_share_pct"] == pytest.approx(100 * (1.267336 / 1.433358) ** 2, rel=1e-5)
     shutil.copy(CASES / "noise_totals_bad_value.txt", tmp_path / "noise_totals.txt")
     post_fails("noise", tmp_path)
+
+
+def write_noise_trim(folder, fc_mhz, noise_uv):
+    write_bias(folder, ["supply_ua = 400"])
+    for code, (f0, noise) in enumerate(zip(fc_mhz, noise_uv)):
+        write_wrdata(folder / f"noise_trim_ac_c{code}.txt", "frequency", FREQ,
+                     {"h": lowpass(FREQ, f0 * 1e6, 1 / math.sqrt(2))})
+        (folder / f"noise_trim_c{code}.txt").write_text(f"onoise_total = {noise * 1e-6:.10e}\n")
+
+
+NOISE_BY_CODE = [150.0, 160.0, 171.0, 182.0, 193.0, 204.0, 215.0, 226.0]
+
+
+@pytest.mark.parametrize("fc_mhz", [TRIM_RISING, TRIM_RISING[::-1]])
+def test_post_noise_trim_takes_the_codes_inside_the_window(tmp_path, fc_mhz):
+    write_noise_trim(tmp_path, fc_mhz, NOISE_BY_CODE)
+    figures = post_ok("noise_trim", tmp_path)
+    inside = [noise for f0, noise in zip(fc_mhz, NOISE_BY_CODE) if 9.0 <= f0 <= 11.0]
+    assert len(inside) == 5
+    assert [value for name, value in figures if name == "noise_trim_uvrms"] == pytest.approx(inside, rel=1e-6)
+    figures = dict(figures)
+    assert figures["fc_mhz_c3"] == pytest.approx(fc_mhz[3], rel=1e-3)
+    assert figures["noise_uvrms_c7"] == pytest.approx(226.0, rel=1e-6)
+
+
+def test_post_noise_trim_rejects(tmp_path):
+    write_noise_trim(tmp_path, [7.0, 7.5, 8.0, 8.5, 11.5, 12.0, 12.5, 13.0], NOISE_BY_CODE)
+    post_fails("noise_trim", tmp_path)
+    write_noise_trim(tmp_path, TRIM_RISING, NOISE_BY_CODE)
+    (tmp_path / "noise_trim_c5.txt").write_text("onoise_total = nan\n")
+    post_fails("noise_trim", tmp_path)
+    (tmp_path / "noise_trim_c5.txt").write_text("inoise_total = 1e-3\n")
+    post_fails("noise_trim", tmp_path)
+    (tmp_path / "noise_trim_c5.txt").unlink()
+    post_fails("noise_trim", tmp_path)
+    write_noise_trim(tmp_path, TRIM_RISING, NOISE_BY_CODE)
+    (tmp_path / "noise_trim_ac_c0.txt").write_text("garbled\n")
+    post_fails("noise_trim", tmp_path)
+
+
+def test_trimmed_window(tmp_path):
+    assert post.trimmed_window() == (9.0e6, 11.0e6)
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "trim_search"\nmin = 9.0\n')
+    with pytest.raises(MeasureError):
+        post.trimmed_window(limits)
+    limits.write_text('[[spec]]\nname = "trim_search"\nmin = 11.0\nmax = 9.0\n')
+    with pytest.raises(MeasureError):
+        post.trimmed_window(limits)
+    limits.write_text("[[spec]\n")
+    with pytest.raises(MeasureError):
+        post.trimmed_window(limits)
+    with pytest.raises(MeasureError):
+        post.trimmed_window(tmp_path / "none.toml")
 
 
 def write_tone(folder, current_sign=1):
