@@ -37,7 +37,7 @@ cload out 0 5f
 
 * node 1's capacitor cells at code 100, half unit out, for c1. The widths are those of
 * node 1 in heir_biquad_open.
-.param node1_fixed_w=2.12 node1_trim_w=6.22
+.param node1_fixed_w=2.81 node1_trim_w=5.855
 vnode1 node1 vcm dc 0 ac 0
 xc1 node1 trim2 trim1 trim0 th vdd 0 heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}
 xc2 node1 trim2 trim1 trim0 th vdd 0 heir_cap fixed_w={node1_fixed_w} trim_w={node1_trim_w}

@@ -2,28 +2,28 @@
 
 * narrow device, four units; each gm cell input device copies one unit, so four
 * units halve the pair's mismatch against one
-xm1_0 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm1_1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm1_2 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm1_3 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm1_0 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm1_1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm1_2 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm1_3 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * wide device, sixteen units in four b b a b b groups
-xm2_0 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_1 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_2 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_3 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_4 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_5 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_6 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_7 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_8 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_9 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_10 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_11 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_12 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_13 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_14 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2_15 dx vgn src vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm2_0 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_1 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_2 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_3 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_4 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_5 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_6 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_7 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_8 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_9 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_10 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_11 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_12 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_13 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_14 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm2_15 dx vgn src vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * cascode of the wide device, so that its drain no longer follows the supply through
 * vbp. The gate sits i r above vgn, where r is a res_high_po like the core's, so the
@@ -34,11 +34,11 @@ xshift vcg vgn vss sky130_fd_pr__res_high_po w=1.41 l=9
 xcas vbp vcg dx vss sky130_fd_pr__nfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480 ps=480
 
 * core resistor, four equal segments at the widest width to cut the heads'
-* mismatch; the length sets gm r of the narrow device near 0.82
-xr1 src r1 vss sky130_fd_pr__res_high_po w=5.73 l=3.2
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=3.2
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=5.73 l=3.2
-xr4 r3 vss vss sky130_fd_pr__res_high_po w=5.73 l=3.2
+* mismatch; the length sets the unit current near 23 ua at typical
+xr1 src r1 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
+xr4 r3 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.95
 
 * mirrors, four units per unit current. The diode is xp2 with its cascode, gate
 * taken at the cascode's drain.

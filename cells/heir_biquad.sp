@@ -1,9 +1,10 @@
 .subckt heir_biquad_open inp inn outp outn vcm trim2 trim1 trim0 th slicer_en pd ref_clk lead vdd vss
-+ cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=2.12 node1_trim_w=6.22 node2_fixed_w=2.55
++ cmfb1_out cmfb1_in cmfb2_out cmfb2_in node1_fixed_w=2.81 node1_trim_w=5.855 node2_fixed_w=3.21 node2_trim_w=5.67
 
-* the capacitor cells take the fixed sizes above, tuned for fc and q at typical with the
-* slicer on node 1 and the gate capacitance on node 2; node 1's trim unit is tuned for a
-* flat q over the trim
+* the capacitor cells take the sizes above, tuned for fc and q at typical with the slicer
+* on node 1 and the gate capacitance on node 2. Each node switches the same fraction of
+* its own capacitance, so q stays flat over the trim, and that fraction puts code 111 near
+* 10.3 mhz where the untrimmed corner is lowest.
 
 xbias vdd vss vbp vbn pd heir_bias
 xvcm vcm vbn pd vdd vss heir_vcm
@@ -32,18 +33,18 @@ xg3 n1p n1n outp outn vbp vbn cmfb2_in vdd vss heir_gm
 xcmfb2 outp outn vcm cmfb2_out vbn pd vdd vss heir_cmfb
 xgatep outp pd vss heir_gatecap
 xgaten outn pd vss heir_gatecap
-xc2p1 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2p2 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2p3 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2p4 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2p5 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2p6 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2n1 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2n2 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2n3 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2n4 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2n5 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
-xc2n6 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w}
+xc2p1 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2p2 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2p3 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2p4 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2p5 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2p6 outp trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2n1 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2n2 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2n3 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2n4 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2n5 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
+xc2n6 outn trim2 trim1 trim0 th vdd vss heir_cap fixed_w={node2_fixed_w} trim_w={node2_trim_w}
 
 .ends heir_biquad_open
 

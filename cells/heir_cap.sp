@@ -9,10 +9,11 @@ xfix3 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 xfix4 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 xfix5 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 
-* trim units of 75 ff at the default width, binary weighted, about 10% of a node
-* at mid-scale a step; a unit is in while its bit is low, so a higher code raises
-* the corner. node 1's units are 5% larger, because its losses pull q below the
-* square root of the capacitance ratio and the ratio must hold at every code.
+* trim units of about 70 ff, binary weighted, about 8% of a node a step at
+* mid-scale; a unit is in while its bit is low, so a higher code raises the
+* corner. node 1's units are about 7% larger than node 2's, because its losses
+* pull q below the square root of the capacitance ratio and the ratio must hold at
+* every code.
 xtrim0_1 top bottom0 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
 xtrim1_1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
 xtrim1_2 top bottom1 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}

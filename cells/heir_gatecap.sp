@@ -5,12 +5,12 @@
 * same share of gate as node 1, the mim corners move both nodes alike and q holds.
 * six short fingers, inverted by the common mode, keep the channel's series
 * resistance far above any pole that would disturb the integrator.
-xfinger1 vss top vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xfinger2 vss top vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xfinger3 vss top vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xfinger4 vss top vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xfinger5 vss top vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xfinger6 vss top vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfinger1 vss top vss vss sky130_fd_pr__nfet_01v8 w=13.41 l=3 ad=3.89 as=3.89 pd=27.4 ps=27.4
+xfinger2 vss top vss vss sky130_fd_pr__nfet_01v8 w=13.41 l=3 ad=3.89 as=3.89 pd=27.4 ps=27.4
+xfinger3 vss top vss vss sky130_fd_pr__nfet_01v8 w=13.41 l=3 ad=3.89 as=3.89 pd=27.4 ps=27.4
+xfinger4 vss top vss vss sky130_fd_pr__nfet_01v8 w=13.41 l=3 ad=3.89 as=3.89 pd=27.4 ps=27.4
+xfinger5 vss top vss vss sky130_fd_pr__nfet_01v8 w=13.41 l=3 ad=3.89 as=3.89 pd=27.4 ps=27.4
+xfinger6 vss top vss vss sky130_fd_pr__nfet_01v8 w=13.41 l=3 ad=3.89 as=3.89 pd=27.4 ps=27.4
 
 * output switch: holds this side of node 2, an output pin, at vss in power-down
 * (pd high). Minimum size, so that its junction adds about 1 ff to c2.

@@ -2,10 +2,10 @@
 
 * input pair, each side a copy of one narrow bias unit so that gm tracks 1/r,
 * split in halves for an a b b a row
-xinp1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xinn1 outp inn tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xinn2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xinp2 outn inp tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xinp1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=8.5 l=4 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xinn1 outp inn tail vss sky130_fd_pr__nfet_01v8 w=8.5 l=4 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xinn2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=8.5 l=4 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xinp2 outn inp tail vss sky130_fd_pr__nfet_01v8 w=8.5 l=4 ad=2.465 as=2.465 pd=17.58 ps=17.58
 
 * tail, two vbn units for 2 iref, long because the two common-mode loops couple
 * through its output conductance

@@ -12,7 +12,7 @@ xsource3 vcm mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=
 xsource4 vcm mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * replica of one input device at its current
-xinput vcm vcm tail vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xinput vcm vcm tail vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * tail replica at the tail's density, saturated, carrying half the current. The
 * other half runs in a res_high_po, so the tail node sits at i r, which follows

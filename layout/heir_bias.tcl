@@ -1,10 +1,10 @@
 # sizes
-set pair_w 15
+set pair_w 17
 set pair_l 4
 set narrow_units 4
 set wide_units 16
 set pair_rows 2
-set res_l 3.2
+set res_l 2.95
 set res_segments 4
 set mirror_w 12
 set mirror_l 4

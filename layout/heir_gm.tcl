@@ -1,5 +1,5 @@
 # sizes and counts (um)
-set in_w     7.5                        ;# input unit W
+set in_w     8.5                        ;# input unit W
 set in_l     4                          ;# input unit L
 set in_row   {xinp1 xinn1 xinn2 xinp2}  ;# the common-centroid row, A B B A
 set in_dummy 1                          ;# shorted dummies at each end of the input row
