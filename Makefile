@@ -49,7 +49,7 @@ trim:
 headroom:
 	signoff sim signoff/heir_biquad.toml headroom --schematic --corner tt,ss_rchigh_hot,sf_rclow_cold,ff_rchigh_cold,fs_rclow_hot --samples 0
 
-CROSSINGS ?= ac tone cmfb noise startup model
+CROSSINGS ?= ac tone cmfb noise noise_trim startup model
 NETLIST ?= extracted
 CROSSING_RECORD ?= $(NETLIST)
 CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSINGS))

@@ -25,6 +25,8 @@ SUPPLIES = (1.62, 1.98)
 SAMPLES = 16
 PSRR_FIGURES = ("psrr_diff_db_100k", "psrr_diff_db_1m", "psrr_diff_db_10m", "psrr_cm_db_1m")
 DRAWN = ("heir_bias", "heir_gm", "heir_cmfb")
+# benches that tie the trim pins to one code, named beside their rows
+FIXED_CODE = {"noise": "100"}
 NETLISTS = {
     "heir_biquad": "extracted core",
     "heir_core": "extracted cell",
@@ -115,7 +117,9 @@ def characteristics(runs):
                        if entry[0].split()[0] == "tt" and ("samples" in row or "sample" not in entry[0])]
             numbers = [value for _, value in entries]
             samples = f", {row['samples']} samples" if "samples" in row else ""
-            lines.append([row["about"] + samples, row.get("unit", ""), number(min(numbers)),
+            bench = row["figure"].split(".")[0]
+            code = f", trim code {FIXED_CODE[bench]}" if bench in FIXED_CODE else ""
+            lines.append([row["about"] + code + samples, row.get("unit", ""), number(min(numbers)),
                           spread(typical) if typical else "", number(max(numbers)), limit(row),
                           netlist(name, row)])
     header = ["Parameter", "Unit", "Min", "Typ (tt)", "Max", "Limit", "Netlist"]

@@ -10,7 +10,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = (("rctyp", None), ("rclow", "low"), ("rchigh", "high"))
 TEMPS = (("cold", 0), ("hot", 105))
 SUPPLIES = (1.62, 1.98)
-BENCHES = ("ac", "tone", "cmfb", "noise", "startup", "model")
+BENCHES = ("ac", "tone", "cmfb", "noise", "noise_trim", "startup", "model")
 # benches that a run may name in place of the whole set
 KNOWN = BENCHES + ("pd", "psrr")
 ROWS = ("signoff/heir_biquad.limits.toml", "signoff/heir_biquad.toml")

@@ -187,6 +187,14 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         tables.core(tmp_path)
 
 
+def test_characteristics_name_the_noise_bench_code(tmp_path):
+    write_values(tmp_path, {name: [("tt", 1.0)] for name in tables.config(tables.CONFIGS["heir_biquad"])})
+    text = tables.characteristics({"heir_biquad": tmp_path})
+    assert "   * - Differential output noise, 1 kHz to 20 MHz, from .noise, trim code 100\n" in text
+    assert text.count("trim code 100, trim code") == 0
+    assert "within 9 to 11 MHz, the codes that the search or a static trim can settle on\n" in text
+
+
 def test_every_row_needs_a_value(tmp_path):
     write_values(tmp_path, {"fc": [("tt vdd=1.62", 9.5)]})
     with pytest.raises(tables.TableError, match="has no value"):
