@@ -37,7 +37,6 @@ T_AFTER_PD = 9.5e-6
 T_AFTER_DONE = 20e-9
 TRAN = "tran 0.1n 6.9u 0 1n"
 XTRTOL = "set xtrtol=7"
-BYPASS = "option bypass=1"
 MIN_SUPPLY_UA = 100.0
 PINS = ("v(trim2)", "v(trim1)", "v(trim0)")
 # the logic's vote count; the last votes of each trial give its edge skew
@@ -112,8 +111,7 @@ def search_deck(header, netlist, tone_vpp, vdd, pulse, method="trap"):
 
     Under gear the truncation tolerance goes back to ngspice's 1: with the relaxed one, gear's
     damping holds back the arbiter's regeneration and its decisions come out wrong. The gear
-    run is the reference for the trapezoidal one, so it also evaluates every device at every
-    iteration.
+    run is the reference for the trapezoidal one.
     """
     deck = compose(ROOT / "benches" / "trimsearch.sp", header, netlist).splitlines()
     pd_start, pd_stop = pulse if pulse else (1.0, 2.0)
@@ -133,7 +131,6 @@ def search_deck(header, netlist, tone_vpp, vdd, pulse, method="trap"):
         "end"]
     if method == "gear":
         deck[only_line(deck, XTRTOL)] = "* trtol left at 1 under gear"
-        deck[only_line(deck, BYPASS)] = "* no device bypass under gear, the reference run"
         deck.insert(only_line(deck, ".control"), ".options method=gear")
     return deck
 

@@ -63,11 +63,8 @@ rlow_en slicer_en 0 1g
 * ngspice cuts trtol to 1 for any xspice device; the bridges and the logic have no
 * truncation error, so the analog part keeps the default of every other bench
 set xtrtol=7
-* SPICE's device bypass: a device whose terminal voltages have moved less than the convergence
-* tolerances since its last evaluation is not evaluated again. Most of the filter is static
-* between the search's edges; at tt this cut the device-load time by 43%, with the same code
-* and trial skews within 0.2 ns of the run without it
-option bypass=1
+* no device bypass: with it, the arbiter's mutex flipped after it had settled in mismatch
+* samples where the gear run and the run without bypass found the code that the skews call for
 * trimsearch.py ends the run 20 ns after done rises, or here if it never does
 save v(vdd) v(done) v(trim2) v(trim1) v(trim0) v(th) v(slicer_en) v(ref_clk) v(lead) v(xdut.xcore.node1_clk)
 tran 0.1n 6.9u 0 1n

@@ -30,20 +30,17 @@ xfilta2 wina granta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xfiltb1 winb grantb granta vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfiltb2 winb grantb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* a win counts only while the other input is high. When the winner's input falls
-* first, the mutex hands its grant to the other side three gate delays after the
-* winner's request falls. The input itself closes that side's gate two stages before
-* the request would, because a race of three gate delays was resolved wrongly by the
-* search bench's trapezoidal run; the latch keeps the decision made at the second
-* rising edge.
+* a win counts only while the other side is requesting. When a falls half a period
+* later the mutex hands its grant to b, but requesta is already low by then, so the
+* latch keeps the decision made at the second rising edge.
 xdecidea1 decidea wina vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdecidea2 decidea b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdecidea2 decidea requestb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdecidea3 decidea wina decidea_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdecidea4 decidea_stack b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdecidea4 decidea_stack requestb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdecideb1 decideb winb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdecideb2 decideb a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdecideb2 decideb requesta vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdecideb3 decideb winb decideb_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdecideb4 decideb_stack a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdecideb4 decideb_stack requesta vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * decision latch, nand set/reset. While en is low the a side is pulled high and its
 * stack opened, so the latch rests with a first and lead low, and keeps that state

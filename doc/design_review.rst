@@ -443,3 +443,9 @@ extracted, the other cells from their schematics) unless the entry names another
        cycle after the last decision, and START reloads 100 on a clock edge.
      - logic bench: pd at -1, 0 and +1 ns of the last decision's edge and at seven offsets
        about done's edge, 0 failures. Met.
+   * - 42
+     - Noise at trim code 111, ss_rchigh_hot: 207.4 and 208.1 uV against 200.
+     - medium
+     - Units W=17, resistor 2.95 um: gm up 7.5% at equal current; capacitance re-centred,
+       code 111 at 10.27 MHz.
+     - noise_trim, worst 194.3 uV (ss_rchigh_hot, 1.98 V). Met.

@@ -406,3 +406,58 @@ went from 1 to 4 ns, 250 points a period of its 1 MHz tone: at the five corners 
 With both, the fresh-clone CI took 1,344 s (22.4 minutes). Every operating point of the
 whole filter still fails its first Newton iterations and goes to gmin stepping, about 650
 iterations; that is left as it is.
+
+Output noise of 208 uV at ss_rchigh_hot with trim code 111
+-----------------------------------------------------------
+
+The noise bench ties the trim pins to code 100, but the power-on search settles on code 111
+at ss_rchigh_hot in some mismatch samples, and a part trimmed on the static pins can hold
+any code whose corner lies within 9 to 11 MHz. The noise_trim bench runs .noise at all
+eight codes, and its row holds every code within that window to 200 uV at both supplies. On
+the circuit with W=15 units it gave 207.4 uV at 1.62 V and 208.1 uV at 1.98 V at
+ss_rchigh_hot, code 111 (10.92 MHz), and 197.2 uV at code 110 (9.54 MHz).
+
+For a fixed gm the output noise power goes as kT w0 / gm, so at one corner it grows about
+linearly with the corner frequency that the trim sets. At ss_rchigh_hot that line crosses
+200 uV near 10.0 MHz, where the trim_reach_up row needs code 111 to be, so the trim's
+placement cannot meet the limit by itself. These were run outside CI, with ``signoff sim``
+at ss_rchigh_hot and 1.62 V (extracted core), and left out:
+
+1. More fixed MIM, so that code 111 falls to 10.13 MHz: 201.7 uV.
+2. The core resistor shortened from 3.2 to 3.0 um with W=15 units. gm rose 4%, worth about
+   2% of noise, but the reference current at fs_rclow_hot rose from 37.1 to 40.2 uA against
+   the iref row's 41 uA.
+3. Input and bias units of W=18 with the resistor at 2.85 um, which raises gm by 10% at the
+   same unit current. The worst in-window noise fell to 191.5 uV, but the lower overdrive
+   put HD3 at ff_rchigh_cold at -40.6 dBc against -40.
+
+The units are now W=17 (the gm cell's halves 8.5 um) and the resistor 2.95 um. gm rises by
+7.5% at every corner for the same unit current (22.5 uA at tt), and the node capacitance was
+re-centred for it. Each node switches the same fraction of its own capacitance, about 24% at
+code 100 at tt, which holds Q flat over the codes and puts code 111 at 10.27 MHz at
+ss_rchigh_hot instead of 10.92. The worst in-window noise is 194.3 uV (ss_rchigh_hot,
+1.98 V, code 111), HD3 at ff_rchigh_cold -41.2 dBc, and the supply power at tt 1.017 mW.
+
+Arbiter decisions lost to the search run's numerics
+---------------------------------------------------
+
+After the resize, the trimsearch bench at sf_rclow_cold kept code 100 (11.88 MHz) in
+mismatch sample 15, outside the trimmed window. Through the first trial node 1's edges led
+the reference by 2.8 ns, yet lead fell for four of the seven votes. The same deck under gear
+at ngspice's own tolerance found 010. Tried on the same decks:
+
+1. Each side's decision gated by the other side's input instead of its request, which
+   widens the race at a falling edge from three gate delays to five. Sample 15 found 001,
+   but in the next run sample 1 kept 011 (11.03 MHz) with node 1 leading by about 1 ns. A
+   record of the arbiter's inner nodes there showed the mutex flipping two nanoseconds
+   after it had settled, with both requests steady, while the nodes rang by about 0.1 V
+   with alternating sign. The circuit was sound and the run was not, so the gating was
+   taken back.
+2. Trapezoidal damping (xmu = 0.45): samples 1 and 15 found 010, but samples 2 and 12
+   lost votes in the same way and chose 011 (11.11 MHz) and 000.
+3. The trapezoidal run without device bypass, with xtrtol = 1 instead of 7, and with a
+   0.5 ns largest step: each gave the same codes in samples 1, 2, 12 and 15 (010, 001, 001,
+   010), and gear gave 010 in samples 1 and 15.
+
+The search runs of CI now go without device bypass, the cheapest of the three, at about
+45% more time a search run.
