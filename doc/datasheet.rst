@@ -8,7 +8,7 @@ is the anti-alias filter ahead of a processor's supply-droop monitor ADC. A self
 beta multiplier holds the transconductance of every gm cell to a fixed multiple of 1/R of
 one res_high_po resistor, so the corner frequency follows the product of that resistor and
 the MIM capacitors and not the transistors' mobility or threshold. A 3-bit capacitor trim on
-static pins moves the corner by 7 to 13% a step.
+static pins moves the corner by 5.6 to 11.4% a step, the largest between codes 110 and 111.
 
 A real-number SystemVerilog model, with parameter files for every sign-off corner, carries
 the filter's gain, corner frequency, Q and noise into chip simulations.
@@ -183,7 +183,9 @@ corner's own supply, with the spread of Q over the eight codes.
    Response at the eight trim codes at tt.
 
 Code 111 brings the lowest corners back above 10 MHz and code 000 the highest below it, so a
-part can be trimmed to within half a step (about 6.5%) of 10 MHz at every corner.
+part can be trimmed to within half a step (at most 5.7%) of 10 MHz at every corner. Each node
+switches the same fraction of its own capacitance, so the step grows as the capacitance
+falls, and code 111 at ss_rchigh_hot sits at 10.27 MHz, 2.7% above 10 MHz.
 
 Power-on trim search
 ====================
@@ -236,9 +238,9 @@ The tone's frequency is placed at the middle of the spread of the corner frequen
 the balance frequency. The trimsearch bench measures each trial's edge skew during its votes
 and, with the trial state's small-signal phase, the frequency at which node 1 would balance
 at the tone's amplitude. Over the trials of the five corners, the corner frequency at the
-half state lies between 0.986 and 1.027 of that balance (``signoff sim
-signoff/heir_biquad.toml trimsearch``, extracted core), whose middle puts the tone at
-9.94 MHz.
+half state lies between 0.983 and 1.021 of that balance (trimsearch bench in ``signoff run
+signoff/heir_biquad.toml``, extracted core). The tone was placed at 9.94 MHz from the middle
+of the spread on the circuit before its units were resized, 0.986 to 1.027, and stays there.
 
 The table gives the search at each corner from ``signoff run signoff/heir_biquad.toml``
 (trimsearch bench, extracted core, the logic as RTL in Icarus through d_cosim).
@@ -290,7 +292,7 @@ percent of the 1.62 V figure (supply bench).
 
 .. include:: datasheet/supply.rst
 
-The term is largest at fs_rclow_hot (5.1%), the corner with the least headroom. At the old
+The term is largest at fs_rclow_hot (3.5%), the corner with the least headroom. At the old
 corner ss_rclow_hot (slow transistors, low passives, 105 C), most of it was found to be the
 filter's own and not the bias core's: a diagnostic run with an ideal cascode on the core's
 wide device still gave 3.4% there, and at 1.62 V the gm cells' loads sat only 0.13 V above
@@ -303,9 +305,14 @@ Noise
 
    Differential output noise density at code 100 (noise bench).
 
-At tt the flicker noise of the devices carries about 12% of the noise power from 1 kHz to
-20 MHz (the noise bench's flicker_share_pct), and thermal noise the rest, most of it between
-1 and 10 MHz.
+The noise row holds the output noise at code 100 and the noise_trim row at every code whose
+corner frequency lies within 9 to 11 MHz at that corner and supply, the codes that the
+power-on search or a static trim can settle on (noise_trim bench, .noise at all eight codes).
+A lower code adds capacitance and lowers the noise, so the worst of these is the highest
+code inside the window: 194.3 uV at ss_rchigh_hot, 1.98 V and code 111 (10.32 MHz), against
+180.5 uV at code 100 (fs_rclow_hot, 1.98 V). At tt the flicker noise of the devices carries
+about 11% of the noise power from 1 kHz to 20 MHz (the noise bench's flicker_share_pct), and
+thermal noise the rest, most of it between 1 and 10 MHz.
 
 Start-up and power
 ==================
@@ -374,10 +381,10 @@ or more at every corner and over 16 samples at tt.
 .. include:: datasheet/psrr.rst
 
 The drawn cells' small asymmetries set the differential rejection at the corners, and
-mismatch sets it over the samples at tt. It is lowest at 10 MHz in every run: 70.5 dB at
-sf_rclow_cold and 64.3 dB over the samples, against the row's 50 dB. The common mode follows
-the supply far more: 18.8 dB of rejection at 1 MHz at tt, so about an eighth of a supply
-signal appears on the output common mode, and 6.7 dB at fs_rclow_hot, where the
+mismatch sets it over the samples at tt. It is lowest at 10 MHz in every run: 70.8 dB at
+sf_rclow_cold and 65.4 dB over the samples, against the row's 50 dB. The common mode follows
+the supply far more: 19.2 dB of rejection at 1 MHz at tt, so about an eighth of a supply
+signal appears on the output common mode, and 7.8 dB at fs_rclow_hot, where the
 common-mode loop gain is lowest. A differential ADC input rejects it, and the ADC's own
 common-mode range must allow for it.
 
@@ -459,13 +466,13 @@ against the transistors' at each code, and its noise.
 
 .. include:: datasheet/model.rst
 
-The model's -3 dB frequency sits 0.01 to 0.22% below the transistors'. The trapezoidal
+The model's -3 dB frequency sits 0.04 to 0.15% below the transistors'. The trapezoidal
 rule's frequency warping at a 1 ns step accounts for 0.03% at 10 MHz and 0.1% at 17 MHz
 (worked out from tan(pi f T) / (pi f T), not simulated), and the rest comes from
 interpolating the two responses between points about 6% apart. The noise figures are one
-fixed-seed draw of 200 us. The noise testbench run by hand at tt with seeds 3 to 10 gave
-158.9 to 162.3 uV against the 161.1 uV of the transistors, so the error of about -2% at
-every corner is that draw's and not a bias. At the 60 crossings of ``make crossings`` (extracted core,
+fixed-seed draw of 200 us. On the circuit before its units were resized, the noise
+testbench run at tt with seeds 3 to 10 gave 158.9 to 162.3 uV against the 161.1 uV of the
+transistors, so the error of about -2% at every corner is that draw's and not a bias. At the 60 crossings of ``make crossings`` (extracted core,
 doc/crossings.rst) the model's corner frequency is within 0.01 to 0.22% of the transistors'
 at every code, and its noise within -1.7 to -2.0%.
 

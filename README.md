@@ -5,7 +5,7 @@ SKY130, the anti-alias filter ahead of a processor's supply-droop monitor ADC. A
 self-biased beta multiplier holds the transconductance of every gm cell to a fixed multiple
 of 1/R from one res_high_po resistor, so the corner frequency follows the product of that
 resistor and the MIM capacitance instead of mobility and threshold. A 3-bit capacitor trim
-switches about 10% of each node's capacitance a step near mid-scale, set from static pins or
+switches about 8% of each node's capacitance a step near mid-scale, set from static pins or
 by a power-on search against a 9.94 MHz reference tone at the input.
 
 ```
@@ -24,9 +24,10 @@ by a power-on search against a 9.94 MHz reference tone at the input.
 
 ## Results
 
-The figures come from `signoff run signoff/heir_biquad.toml`, as `.ci/run` runs it on a fresh
-clone (SIGNOFF PASS; the whole of CI took 22 minutes, 1,344 s, on 8 cores in the fresh-clone
-run of commit 204a0f9, whose figures these are). The drawn core (heir_bias, heir_gm and heir_cmfb)
+The figures come from `signoff run signoff/heir_biquad.toml`, as `.ci/run` runs it, in a
+local run of commit 5028697, whose circuit and benches are those of this revision (its spec
+rows took 1,348 s on 8 cores, and its only failure was a pending entry for noise_trim, since
+removed). The drawn core (heir_bias, heir_gm and heir_cmfb)
 is simulated from the netlists that Magic extracts from its layouts, and heir_cap, heir_vcm,
 heir_slicer, heir_arbiter and heir_gatecap from their schematics. The run covers the five
 locked corners, the rows that ask for both supplies at 1.62 and 1.98 V, and 16 fixed-seed
@@ -34,25 +35,27 @@ mismatch samples where a row asks for them. The margin is taken at the worst fig
 
 | Row | Limit | Bench | tt | Worst, where | Margin |
 |---|---|---|---|---|---|
-| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.53 MHz (1.62 V) | 7.58 MHz, ss_rchigh_hot 1.62 V; 11.95 MHz, sf_rclow_cold 1.98 V | 8.3%, 8.1% |
-| Corner frequency over mismatch | 7 to 13 MHz | ac | from 9.37 MHz | 7.48 MHz, ss_rchigh_hot sample 4; 12.02 MHz, sf_rclow_cold sample 12 | 6.8%, 7.5% |
-| Drift, 0 to 105 C | at most 10% (stretch 5%) | drift | 6.77% | | 3.2 points |
-| Output noise, 1 kHz to 20 MHz | at most 200 uV (stretch 150) | noise | 161 uV | 189.0 uV, fs_rclow_hot 1.98 V | 5.5% |
-| HD3, 1 MHz, 200 mVpp | at most -40 dBc | tone | -49.1 dBc | -42.4 dBc, ff_rchigh_cold | 2.4 dB |
-| Gain at 1 MHz from power-up | within 0.5 dB (tt), 1 dB | tone | -0.09 dB | -0.25 dB, fs_rclow_hot | 0.41 dB, 0.75 dB |
-| Supply power, slicers off | at most 1.2 mW | tone | 1.01 mW | | 16% |
-| CMFB phase margin | at least 55 degrees | cmfb | 81.6 degrees | 75.7 degrees, sf_rclow_cold | 20.7 degrees |
-| Bias core loop gain | below 1 | biasloop | 0.637 | 0.648, sf_rclow_cold; 0.639 over mismatch | 35% |
+| Corner frequency, trim 100 | 7 to 13 MHz | ac | 9.54 MHz (1.62 V) | 7.62 MHz, ss_rchigh_hot 1.62 V; 11.92 MHz, sf_rclow_cold 1.98 V | 8.9%, 8.3% |
+| Corner frequency over mismatch | 7 to 13 MHz | ac | from 9.40 MHz | 7.54 MHz, ss_rchigh_hot sample 10; 12.01 MHz, sf_rclow_cold sample 2 | 7.7%, 7.6% |
+| Drift, 0 to 105 C | at most 10% (stretch 5%) | drift | 6.24% | | 3.8 points |
+| Output noise, 1 kHz to 20 MHz, code 100 | at most 200 uV (stretch 150) | noise | 154 uV | 180.5 uV, fs_rclow_hot 1.98 V | 9.7% |
+| Output noise at every code in the trimmed window | at most 200 uV | noise_trim | 154 and 159 uV (codes 100, 101) | 194.3 uV, ss_rchigh_hot 1.98 V, code 111 | 2.8% |
+| HD3, 1 MHz, 200 mVpp | at most -40 dBc | tone | -47.5 dBc | -41.2 dBc, ff_rchigh_cold | 1.2 dB |
+| Gain at 1 MHz from power-up | within 0.5 dB (tt), 1 dB | tone | -0.09 dB | -0.20 dB, fs_rclow_hot | 0.41 dB, 0.80 dB |
+| Supply power, slicers off | at most 1.2 mW | tone | 1.02 mW | | 15% |
+| CMFB phase margin | at least 55 degrees | cmfb | 82.7 degrees | 77.1 degrees, sf_rclow_cold | 22.1 degrees |
+| Bias core loop gain | below 1 | biasloop | 0.627 | 0.642, fs_rclow_hot; 0.629 over mismatch | 36% |
 | Bias settling after 1.62 V | at most 2 us | startup | 0 us | 0 us at every corner and sample | 2 us |
-| Model corner frequency against the transistors | at most 3% | model | 0.11% | 0.13%, sf_rclow_cold | 2.9 points |
-| Trimmed corner frequency | 9 to 11 MHz | trimsearch | 10.54 MHz (code 101) | 9.48 MHz, fs_rclow_hot | 5.3%, 4.2% |
-| Trimmed corner frequency over mismatch | 9 to 11 MHz | trimsearch | from 9.54 MHz | 9.42 MHz, ss_rchigh_hot sample 4; 10.93 MHz, ss_rchigh_hot sample 16 | 4.7%, 0.6% |
+| Model corner frequency against the transistors | at most 3% | model | 0.11% | 0.15%, sf_rclow_cold | 2.85 points |
+| Trimmed corner frequency | 9 to 11 MHz | trimsearch | 10.37 MHz (code 101) | 9.76 MHz, fs_rclow_hot; 10.37 MHz, tt | 8.5%, 5.7% |
+| Trimmed corner frequency over mismatch | 9 to 11 MHz | trimsearch | from 9.55 MHz | 9.24 MHz, ss_rchigh_hot sample 7; 10.85 MHz, sf_rclow_cold sample 10 | 2.7%, 1.3% |
 | Logic bench failures, unknown outputs after reset | 0 | logic | 0 of 7880 checks, 0 of 5296 | | |
 | Setup slack, slow and fast library | at least 0 ns | flow | | 18.50 ns slow, 19.42 ns fast | 18.5 ns |
 | Hold slack, slow and fast library | at least 0 ns | flow | | 0.89 ns slow, 0.20 ns fast | 0.20 ns |
 | Routing and antenna violations | 0 | flow | 0 and 0 | | |
 
-The project's own rows are all met: Q over the codes and corners, the trim's reach and steps,
+The project's own rows are all met: the noise at every code in the trimmed window, Q over the
+codes and corners, the trim's reach and steps,
 the CMFB loops' gain, the reference current, power-down and wake, supply rejection, the slicer,
 the search's variants and the model's agreement. The datasheet's characteristics table lists
 every row with its least, typical and greatest figure.
@@ -68,21 +71,22 @@ The search at each corner, with the tone at 9.94 MHz:
 
 | Corner | Code found | Code nearest 10 MHz | fc at the code found | Search time |
 |---|---|---|---|---|
-| tt | 101 | 100 | 10.54 MHz | 5.15 us |
-| ss_rchigh_hot | 110 | 110 | 9.56 MHz | 5.35 us |
-| sf_rclow_cold | 010 | 010 | 10.13 MHz | 5.05 us |
-| ff_rchigh_cold | 110 | 110 | 10.27 MHz | 5.35 us |
-| fs_rclow_hot | 011 | 100 | 9.48 MHz | 5.25 us |
+| tt | 101 | 101 | 10.37 MHz | 5.15 us |
+| ss_rchigh_hot | 111 | 111 | 10.28 MHz | 5.45 us |
+| sf_rclow_cold | 010 | 001 | 10.35 MHz | 5.05 us |
+| ff_rchigh_cold | 110 | 110 | 9.86 MHz | 5.35 us |
+| fs_rclow_hot | 011 | 011 | 9.76 MHz | 5.25 us |
 
 The search time counts from the release of rst_n and includes the slicers' start. Over 16
-mismatch samples at ss_rchigh_hot one sample selects code 111 at 10.93 MHz, 0.6% inside the
-window. The trim's re-centring on the drawn capacitor cells is planned to widen that margin.
+mismatch samples at ss_rchigh_hot, fifteen select code 111 (10.16 to 10.35 MHz) and one 110
+(9.24 MHz). At sf_rclow_cold ten select 010, five 001 and one 011, at 10.85 MHz, 1.3% inside
+the window.
 
-In power-down the transistors draw 0.4 to 9 nA, and the search logic, which stays powered to
+In power-down the transistors draw 0.45 to 9.3 nA, and the search logic, which stays powered to
 hold its code, leaks the rest: 0.3 nA by the kit's tt_025C_1v80 library, and 0.78 and
 1.22 uA by ss_100C_1v60 and ff_100C_1v95 carried to 105 C, which the rows take at every other
 corner. The supply current in the ac bench's operating point now equals the tone transient's
-mean at every corner (560 uA at tt), since the arbiter's latch is cleared while idle.
+mean at every corner (565 uA at tt), since the arbiter's latch is cleared while idle.
 
 doc/datasheet.rst is the filter's reference manual, with every row's minimum, typical and
 maximum, the trim table, the power-on search, the supply term, the model and the curves.
@@ -92,8 +96,8 @@ DRC in KLayout's deck and Magic's full rules, LVS, and one row on each cell:
 
 | Cell | Row | Worst, where | Area | Wiring capacitance |
 |---|---|---|---|---|
-| heir_bias | reference current 14 to 41 uA | 16.4 uA, ff_rchigh_cold | 8402 um2 | 1202 fF |
-| heir_gm | gm of the cell times the core resistor, 0.72 to 0.90 | 0.756, fs_rclow_hot | 1713 um2 | 178 fF |
+| heir_bias | reference current 14 to 41 uA | 16.7 uA, ff_rchigh_cold; 36.9 uA, fs_rclow_hot | 8750 um2 | 1223 fF |
+| heir_gm | gm of the cell times the core resistor, 0.72 to 0.90 | 0.767, fs_rclow_hot | 1751 um2 | 179 fF |
 | heir_cmfb | phase margin round one heir_gm, at least 55 degrees | 83.3 degrees, sf_rclow_cold | 6741 um2 | 338 fF |
 
 The crossings of the specification's ranges (process tt, ss, ff, sf and fs against low,
@@ -112,7 +116,7 @@ cells/heir_biquad.sp wires them.
 
 | Cell | Contents |
 |---|---|
-| heir_bias | 1:4 beta multiplier of four narrow and sixteen wide units (W=15 L=4, each a copy of one input device), R of four 5.73 um res_high_po segments (about 1 kOhm), an NMOS cascode on the wide device biased from a res_high_po level, cascoded PMOS mirrors, current-injection start-up with a switch in the injector's source, vbp and vbn, and the power-down pull-ups and pull-downs |
+| heir_bias | 1:4 beta multiplier of four narrow and sixteen wide units (W=17 L=4, each a copy of one input device), R of four 5.73 um res_high_po segments (about 1 kOhm), an NMOS cascode on the wide device biased from a res_high_po level, cascoded PMOS mirrors, current-injection start-up with a switch in the injector's source, vbp and vbn, and the power-down pull-ups and pull-downs |
 | heir_gm | NMOS input pair split in halves for an A B B A row, L=4 tail, PMOS loads split into a fixed part on vbp and a controlled part on vcmfb |
 | heir_cmfb | 2 MOhm resistive sense with MIM shunts, NMOS error pair into a folded NMOS diode, a mirror of seven units into the vcmfb diode; pbias and vcmfb pulled to vdd in power-down |
 | heir_cap | one side's MIM (fixed units, seven binary trim units and a half unit for the search) with their switches and inverters on the kit's high-threshold pfet; each node's cells take their own fixed size |
@@ -176,8 +180,8 @@ the filter's wake. The chip must hold search_en low whenever the tone is absent.
 The logic is hardened by the stock OpenROAD flow for sky130hd from flow/run.sh (`make
 flow`), timed at the slow and fast libraries with a 5% derate. In ngspice the trimsearch
 bench runs the whole filter from its supply ramp with the RTL in Icarus through d_cosim,
-under the trapezoidal rule with SPICE's device bypass (doc/failures.rst, "CI past its 25
-minutes"), until 20 ns after done rises, then the ac circuit at every static code and at each trial
+under the trapezoidal rule with every device evaluated at every iteration (doc/failures.rst,
+"Arbiter decisions lost to the search run's numerics"), until 20 ns after done rises, then the ac circuit at every static code and at each trial
 state; a mismatch sample runs the ac circuit at the code found alone, since its row reads only
 that code's corner.
 
