@@ -38,108 +38,30 @@ echo "supply_ua = $&supply_ua" > bias.txt
 set wr_singlescale
 set wr_vecnames
 
-* code 000
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-wrdata noise_trim_ac_c0.txt h
-noise v(outp, outn) vsourcep dec 20 1k 20meg
-print onoise_total > noise_trim_c0.txt
+* every code; a bit is high while its pull-up is 1 kohm and its pull-down open
+foreach code 0 1 2 3 4 5 6 7
+  let bit2 = floor($code / 4)
+  let bit1 = floor($code / 2) - 2 * bit2
+  let bit0 = $code - 2 * floor($code / 2)
+  let up2 = bit2 * 1e3 + (1 - bit2) * 1e9
+  let down2 = (1 - bit2) * 1e3 + bit2 * 1e9
+  let up1 = bit1 * 1e3 + (1 - bit1) * 1e9
+  let down1 = (1 - bit1) * 1e3 + bit1 * 1e9
+  let up0 = bit0 * 1e3 + (1 - bit0) * 1e9
+  let down0 = (1 - bit0) * 1e3 + bit0 * 1e9
+  alter rhigh2 $&up2
+  alter rlow2 $&down2
+  alter rhigh1 $&up1
+  alter rlow1 $&down1
+  alter rhigh0 $&up0
+  alter rlow0 $&down0
 
-* code 001
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-wrdata noise_trim_ac_c1.txt h
-noise v(outp, outn) vsourcep dec 20 1k 20meg
-print onoise_total > noise_trim_c1.txt
+  ac dec 40 100k 100meg
+  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  wrdata noise_trim_ac_c{$code}.txt h
 
-* code 010
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-wrdata noise_trim_ac_c2.txt h
-noise v(outp, outn) vsourcep dec 20 1k 20meg
-print onoise_total > noise_trim_c2.txt
-
-* code 011
-alter rhigh2 1g
-alter rlow2 1k
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-wrdata noise_trim_ac_c3.txt h
-noise v(outp, outn) vsourcep dec 20 1k 20meg
-print onoise_total > noise_trim_c3.txt
-
-* code 100
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-wrdata noise_trim_ac_c4.txt h
-noise v(outp, outn) vsourcep dec 20 1k 20meg
-print onoise_total > noise_trim_c4.txt
-
-* code 101
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1g
-alter rlow1 1k
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-wrdata noise_trim_ac_c5.txt h
-noise v(outp, outn) vsourcep dec 20 1k 20meg
-print onoise_total > noise_trim_c5.txt
-
-* code 110
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1g
-alter rlow0 1k
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-wrdata noise_trim_ac_c6.txt h
-noise v(outp, outn) vsourcep dec 20 1k 20meg
-print onoise_total > noise_trim_c6.txt
-
-* code 111
-alter rhigh2 1k
-alter rlow2 1g
-alter rhigh1 1k
-alter rlow1 1g
-alter rhigh0 1k
-alter rlow0 1g
-ac dec 40 100k 100meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-wrdata noise_trim_ac_c7.txt h
-noise v(outp, outn) vsourcep dec 20 1k 20meg
-print onoise_total > noise_trim_c7.txt
+  noise v(outp, outn) vsourcep dec 20 1k 20meg
+  print onoise_total > noise_trim_c{$code}.txt
+end
 .endc
 .end
