@@ -1,7 +1,8 @@
 .subckt heir_bias vdd vss vbp vbn pd
 
 * narrow device, four units; each gm cell input device copies one unit, so four
-* units halve the pair's mismatch against one
+* units halve the pair's mismatch against one. w=17 trades gm, and with it the noise
+* at the fastest trim code, against the overdrive that hd3 needs at ff_rchigh_cold
 xm1_0 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
 xm1_1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
 xm1_2 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58

@@ -1,5 +1,7 @@
 .subckt heir_cap top t2 t1 t0 th vdd vss fixed_w=5.80 trim_w=5.97
 
+* every instance sets both widths for its node, so the defaults are not used
+
 * fixed part; bottom plates on vss keep their substrate capacitance off the node.
 * node 1's cells take a smaller fixed part so that both nodes switch the same
 * fraction of their own total capacitance.
@@ -9,11 +11,11 @@ xfix3 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 xfix4 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 xfix5 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 
-* trim units of about 70 ff, binary weighted, about 8% of a node a step at
-* mid-scale; a unit is in while its bit is low, so a higher code raises the
-* corner. node 1's units are about 7% larger than node 2's, because its losses
-* pull q below the square root of the capacitance ratio and the ratio must hold at
-* every code.
+* trim units of 72 ff (node 1) and 68 ff (node 2) at tt, binary weighted. near
+* mid-scale a unit is about a sixth of its node's capacitance and moves the corner
+* by 8 to 9%. a unit is in while its bit is low, so a higher code raises the corner.
+* node 1's units are 6.5% larger, because its losses pull q below the square root
+* of the capacitance ratio and the ratio must hold at every code.
 xtrim0_1 top bottom0 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
 xtrim1_1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}
 xtrim1_2 top bottom1 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}

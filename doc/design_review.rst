@@ -446,6 +446,6 @@ extracted, the other cells from their schematics) unless the entry names another
    * - 42
      - Noise at trim code 111, ss_rchigh_hot: 207.4 and 208.1 uV against 200.
      - medium
-     - Units W=17, resistor 2.95 um: gm up 7.5% at equal current; capacitance re-centred,
-       code 111 at 10.27 MHz.
+     - Units W=17, resistor 2.95 um: gm at tt up 7.0%; capacitance re-centred, code 111
+       at 10.27 MHz.
      - noise_trim, worst 194.3 uV (ss_rchigh_hot, 1.98 V). Met.

@@ -431,11 +431,11 @@ at ss_rchigh_hot and 1.62 V (extracted core), and left out:
    same unit current. The worst in-window noise fell to 191.5 uV, but the lower overdrive
    put HD3 at ff_rchigh_cold at -40.6 dBc against -40.
 
-The units are now W=17 (the gm cell's halves 8.5 um) and the resistor 2.95 um. gm rises by
-7.5% at every corner for the same unit current (22.5 uA at tt), and the node capacitance was
-re-centred for it. Each node switches the same fraction of its own capacitance, about 24% at
-code 100 at tt, which holds Q flat over the codes and puts code 111 at 10.27 MHz at
-ss_rchigh_hot instead of 10.92. The worst in-window noise is 194.3 uV (ss_rchigh_hot,
+The units are now W=17 (the gm cell's halves 8.5 um) and the resistor 2.95 um. At tt the
+gm bench (schematic) gives 211.1 uS against 197.3 uS before, 7.0% more, with the unit current
+at 22.5 against 22.3 uA. The node capacitance was re-centred for it. Each node's trim units
+are the same fraction of its own capacitance, which holds Q flat over the codes and puts code
+111 at 10.27 MHz at ss_rchigh_hot instead of 10.92. The worst in-window noise is 194.3 uV (ss_rchigh_hot,
 1.98 V, code 111), HD3 at ff_rchigh_cold -41.2 dBc, and the supply power at tt 1.017 mW.
 
 Arbiter decisions lost to the search run's numerics
@@ -461,3 +461,13 @@ at ngspice's own tolerance found 010. Tried on the same decks:
 
 The search runs of CI now go without device bypass, the cheapest of the three, at about
 45% more time a search run.
+
+CMFB cell bench on capacitor cells that no node has
+---------------------------------------------------
+
+The heir_core row for the CMFB phase margin runs heir_cmfb round one heir_gm loaded with
+node 2's capacitor cells, but the bench used heir_cap's default widths (5.80 and 5.97 um),
+which no node of the filter has, and left out node 2's gate-capacitance cells. The bench now
+takes node 2's widths from heir_biquad_open, with a test that they match, and carries both
+heir_gatecap cells. The worst margin moved from 83.3 to 83.0 degrees (sf_rclow_cold,
+extracted cell).

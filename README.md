@@ -5,8 +5,8 @@ SKY130, the anti-alias filter ahead of a processor's supply-droop monitor ADC. A
 self-biased beta multiplier holds the transconductance of every gm cell to a fixed multiple
 of 1/R from one res_high_po resistor, so the corner frequency follows the product of that
 resistor and the MIM capacitance instead of mobility and threshold. A 3-bit capacitor trim
-switches about 8% of each node's capacitance a step near mid-scale, set from static pins or
-by a power-on search against a 9.94 MHz reference tone at the input.
+moves the corner frequency by 8 to 9% a step near mid-scale, set from static pins or by a
+power-on search against a 9.94 MHz reference tone at the input.
 
 ```
               node 1 (C1)                      node 2 (C2 = out)
@@ -25,11 +25,12 @@ by a power-on search against a 9.94 MHz reference tone at the input.
 ## Results
 
 The figures come from `signoff run signoff/heir_biquad.toml`, as `.ci/run` runs it, in a
-local run of commit 5028697, whose circuit and benches are those of this revision (its spec
-rows took 1,348 s on 8 cores, and its only failure was a pending entry for noise_trim, since
-removed). The drawn core (heir_bias, heir_gm and heir_cmfb)
-is simulated from the netlists that Magic extracts from its layouts, and heir_cap, heir_vcm,
-heir_slicer, heir_arbiter and heir_gatecap from their schematics. The run covers the five
+local run of commit 5028697, whose circuit and benches for this configuration are those of
+this revision (its spec rows took 1,348 s on 8 cores, and its only failure was a pending entry
+for noise_trim, since removed). The fresh-clone CI run of commit 555d5db gave the same
+datasheet tables. The drawn core (heir_bias, heir_gm and heir_cmfb) is simulated from the
+netlists that Magic extracts from its layouts, and heir_cap, heir_vcm, heir_slicer,
+heir_arbiter and heir_gatecap from their schematics. The run covers the five
 locked corners, the rows that ask for both supplies at 1.62 and 1.98 V, and 16 fixed-seed
 mismatch samples where a row asks for them. The margin is taken at the worst figure.
 
@@ -92,13 +93,15 @@ doc/datasheet.rst is the filter's reference manual, with every row's minimum, ty
 maximum, the trim table, the power-on search, the supply term, the model and the curves.
 
 The drawn core is judged on its own in `signoff run signoff/heir_core.toml`, which passes
-DRC in KLayout's deck and Magic's full rules, LVS, and one row on each cell:
+DRC in KLayout's deck and Magic's full rules, LVS, and one row on each cell (figures from a
+local run of this revision, whose cmfb bench loads the cell with node 2's capacitor and
+gate-capacitance cells):
 
 | Cell | Row | Worst, where | Area | Wiring capacitance |
 |---|---|---|---|---|
 | heir_bias | reference current 14 to 41 uA | 16.7 uA, ff_rchigh_cold; 36.9 uA, fs_rclow_hot | 8750 um2 | 1223 fF |
 | heir_gm | gm of the cell times the core resistor, 0.72 to 0.90 | 0.767, fs_rclow_hot | 1751 um2 | 179 fF |
-| heir_cmfb | phase margin round one heir_gm, at least 55 degrees | 83.3 degrees, sf_rclow_cold | 6741 um2 | 338 fF |
+| heir_cmfb | phase margin round one heir_gm, at least 55 degrees | 83.0 degrees, sf_rclow_cold | 6741 um2 | 338 fF |
 
 The crossings of the specification's ranges (process tt, ss, ff, sf and fs against low,
 typical and high passives, at 0 and 105 C and both supplies) are run outside CI with
