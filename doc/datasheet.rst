@@ -52,7 +52,8 @@ Pins
      - Differential input, common mode at vcm, 200 mVpp differential full scale
    * - outp, outn
      - output
-     - Differential output (node 2), common mode near vcm, for a buffered ADC input
+     - Differential output (node 2), common mode near vcm, drives the ADC buffer's input pair
+       given as the load in the operating conditions
    * - vcm
      - output
      - Common-mode level for the driving stage, gate loads only
@@ -136,9 +137,10 @@ Operating conditions
      - 200 mVpp differential at most
    * - Source impedance used in characterisation
      - 2 kOhm on each input
-   * - Load used in characterisation
+   * - Load (part of node 2's capacitance, so the corner frequency and Q hold with this load
+       only)
      - the ADC buffer's NMOS input pair (W=15 um, L=4 um, 42 uA tail) and 100 fF on each
-       output
+       output; a lighter load raises the corner frequency
    * - Trim pins
      - static, tied to vdd or vss (1 kOhm in characterisation)
 
@@ -185,7 +187,9 @@ corner's own supply, with the spread of Q over the eight codes.
 Code 111 brings the lowest corners back above 10 MHz and code 000 the highest below it, so a
 part can be trimmed to within half a step (at most 5.7%) of 10 MHz at every corner. Each node
 switches the same fraction of its own capacitance, so the step grows as the capacitance
-falls, and code 111 at ss_rchigh_hot sits at 10.27 MHz, 2.7% above 10 MHz.
+falls, and code 111 at ss_rchigh_hot sits at 10.27 MHz, 2.7% above 10 MHz. The
+characteristics row for the largest step between adjacent codes runs at tt only (10.17%);
+the table above gives 11.4% at ss_rchigh_hot, from code 110 to 111.
 
 Power-on trim search
 ====================

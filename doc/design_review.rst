@@ -449,3 +449,9 @@ extracted, the other cells from their schematics) unless the entry names another
      - Units W=17, resistor 2.95 um: gm at tt up 7.0%; capacitance re-centred, code 111
        at 10.27 MHz.
      - noise_trim, worst 194.3 uV (ss_rchigh_hot, 1.98 V). Met.
+   * - 43
+     - The datasheet gave the output load only as the characterisation's, yet it is part of
+       node 2; a lighter load raises the corner.
+     - low
+     - The load is an operating condition; the README's output ports name it.
+     - Documents only, no run. Met.

@@ -131,7 +131,7 @@ cells/heir_biquad.sp wires them.
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input, common mode at vcm, 200 mVpp differential full scale |
-| outp, outn | output | node 2, common mode near vcm, drives a buffered ADC input |
+| outp, outn | output | node 2, common mode near vcm, drives the ADC buffer's input pair named in the datasheet's operating conditions, a load that is part of node 2's capacitance |
 | vcm | output | common-mode level for the driving stage, gates only |
 | trim2, trim1, trim0 | input | capacitor trim, 100 is mid-scale, a higher code raises the corner; from the search logic |
 | th | input | half-LSB unit of both nodes, in while high; from the search logic |
