@@ -11,9 +11,11 @@ xfix3 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 xfix4 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 xfix5 top vss sky130_fd_pr__cap_mim_m3_1 w={fixed_w} l={fixed_w}
 
-* trim units of 72 ff (node 1) and 68 ff (node 2) at tt, binary weighted. near
-* mid-scale a unit is about a sixth of its node's capacitance and moves the corner
-* by 8 to 9%. a unit is in while its bit is low, so a higher code raises the corner.
+* trim units of 72 ff (node 1) and 68 ff (node 2) at tt, binary weighted; one code
+* step switches a unit in every cell of a node. the corner goes as 1/c, so a step
+* between codes 011 and 101, 7.4 to 9.4% in the trim table over the five corners,
+* switches about that fraction of each node's capacitance. a unit is in while its
+* bit is low, so a higher code raises the corner.
 * node 1's units are 6.5% larger, because its losses pull q below the square root
 * of the capacitance ratio and the ratio must hold at every code.
 xtrim0_1 top bottom0 sky130_fd_pr__cap_mim_m3_1 w={trim_w} l={trim_w}

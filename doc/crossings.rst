@@ -131,13 +131,14 @@ What was done
 
 The crossing runs of the previous revision put the lowest and highest fc at ss_rchigh_hot
 and sf_rclow_cold and the worst noise, passband gain and common-mode gain at fs_rclow_hot;
-these are now three of the five locked corners. The extracted run was made again on the circuit with power-down, the cleared arbiter latch
-and the high-threshold logic pfets, and gave the same extremes as before to the printed
-figures. It was made once more after the input and bias units grew to W=17 and the node
-capacitance was re-centred, with the noise_trim bench added; that run is the one below. An earlier revision's node-2 gate capacitance narrowed the fc spread over the crossings from 7.21 to 12.67 MHz to 7.58 to
+these are now three of the five locked corners. The extracted run was made again on the
+circuit with power-down, the cleared arbiter latch and the high-threshold logic pfets, and
+gave the same extremes as before to the printed figures. It was made once more after the
+input and bias units grew to W=17 and the node capacitance was re-centred, with the
+noise_trim bench added; that run is the one below. An earlier revision's node-2 gate
+capacitance narrowed the fc spread over the crossings from 7.21 to 12.67 MHz to 7.58 to
 11.95 MHz. The slicers and the trim search are not run at the crossings: the search needs a
-transient of minutes a corner. No block
-stopped working at any crossing.
+transient of minutes a corner. No block stopped working at any crossing.
 
 .. include:: crossings/extracted.rst
 

@@ -477,8 +477,8 @@ interpolating the two responses between points about 6% apart. The noise figures
 fixed-seed draw of 200 us. On the circuit before its units were resized, the noise
 testbench run at tt with seeds 3 to 10 gave 158.9 to 162.3 uV against the 161.1 uV of the
 transistors, so the error of about -2% at every corner is that draw's and not a bias. At the 60 crossings of ``make crossings`` (extracted core,
-doc/crossings.rst) the model's corner frequency is within 0.15% of the transistors' at every
-code, and its noise within -1.7 to -2.0%.
+doc/crossings.rst) the model's corner frequency is within 0.15% of the transistors' at codes
+000, 100 and 111, the codes that the model bench runs, and its noise within -1.7 to -2.0%.
 
 The model is a second-order fit. Beyond the corner the transistors' response falls faster,
 because of the integrators' parasitic poles, and the model differs from it by up to the

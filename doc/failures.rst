@@ -435,8 +435,9 @@ The units are now W=17 (the gm cell's halves 8.5 um) and the resistor 2.95 um. A
 gm bench (schematic) gives 211.1 uS against 197.3 uS before, 7.0% more, with the unit current
 at 22.5 against 22.3 uA. The node capacitance was re-centred for it. Each node's trim units
 are the same fraction of its own capacitance, which holds Q flat over the codes and puts code
-111 at 10.27 MHz at ss_rchigh_hot instead of 10.92. The worst in-window noise is 194.3 uV (ss_rchigh_hot,
-1.98 V, code 111), HD3 at ff_rchigh_cold -41.2 dBc, and the supply power at tt 1.017 mW.
+111 at 10.27 MHz at ss_rchigh_hot instead of 10.92. The worst in-window noise is 194.3 uV
+(ss_rchigh_hot, 1.98 V, code 111), HD3 at ff_rchigh_cold -41.2 dBc, and the supply power at tt
+1.017 mW.
 
 Arbiter decisions lost to the search run's numerics
 ---------------------------------------------------

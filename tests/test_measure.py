@@ -634,18 +634,23 @@ def test_post_loop_fails(tmp_path):
     post_fails("biasloop", tmp_path)
 
 
-
-def test_cmfb_cell_bench_takes_node_2_sizes_from_the_filter():
+@pytest.mark.parametrize(
+    "bench_name, node, cells, gatecaps",
+    [("slicer.sp", "node1", 3, 0), ("cmfb_cell.sp", "node2", 12, 2)],
+)
+def test_bench_takes_node_capacitor_sizes_from_the_filter(bench_name, node, cells, gatecaps):
     top = (ROOT / "cells" / "heir_biquad.sp").read_text()
-    bench = (ROOT / "benches" / "cmfb_cell.sp").read_text()
-    for name in ("node2_fixed_w", "node2_trim_w"):
+    bench = (ROOT / "benches" / bench_name).read_text()
+    for name in (f"{node}_fixed_w", f"{node}_trim_w"):
         in_top = re.search(rf"\b{name}=([0-9.]+)", top)
         in_bench = re.search(rf"^\.param .*\b{name}=([0-9.]+)", bench, re.MULTILINE)
         assert in_top and in_bench and in_top.group(1) == in_bench.group(1), name
-    cells = [line for line in bench.splitlines() if line.startswith("xc") and "heir_cap" in line]
-    assert len(cells) == 12
-    assert all(line.endswith("fixed_w={node2_fixed_w} trim_w={node2_trim_w}") for line in cells)
-    assert len([line for line in bench.splitlines() if line.endswith("heir_gatecap")]) == 2
+    lines = bench.splitlines()
+    caps = [line for line in lines if line.startswith("x") and " heir_cap" in line]
+    assert len(caps) == cells
+    assert all(line.endswith(f"fixed_w={{{node}_fixed_w}} trim_w={{{node}_trim_w}}") for line in caps)
+    assert len([line for line in lines if line.endswith("heir_gatecap")]) == gatecaps
+
 
 def test_post_startup(tmp_path):
     time, current = late_return()

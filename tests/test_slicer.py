@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -302,15 +301,6 @@ def test_post_slicer_refuses_an_output_high_in_the_operating_point(tmp_path):
     write_slicer_case(tmp_path, out_on=VDD)
     code, figures, stderr = run_post("slicer", tmp_path)
     assert code != 0 and not figures and "out_on" in stderr
-
-
-def test_bench_takes_node_1_capacitor_sizes_from_the_filter():
-    top = (ROOT / "cells" / "heir_biquad.sp").read_text()
-    bench = (ROOT / "benches" / "slicer.sp").read_text()
-    for name in ("node1_fixed_w", "node1_trim_w"):
-        in_top = re.search(rf"\b{name}=([0-9.]+)", top)
-        in_bench = re.search(rf"^\.param .*\b{name}=([0-9.]+)", bench, re.MULTILINE)
-        assert in_top and in_bench and in_top.group(1) == in_bench.group(1), name
 
 
 def pulses(time, rises, width=50e-9, ramp=20e-12):

@@ -5,7 +5,8 @@ SKY130, the anti-alias filter ahead of a processor's supply-droop monitor ADC. A
 self-biased beta multiplier holds the transconductance of every gm cell to a fixed multiple
 of 1/R from one res_high_po resistor, so the corner frequency follows the product of that
 resistor and the MIM capacitance instead of mobility and threshold. A 3-bit capacitor trim
-moves the corner frequency by 8 to 9% a step near mid-scale, set from static pins or by a
+moves the corner frequency by 7.4 to 9.4% a step between codes 011 and 101 over the five
+locked corners (the datasheet's trim table, extracted core), set from static pins or by a
 power-on search against a 9.94 MHz reference tone at the input.
 
 ```
